@@ -1,7 +1,8 @@
 from schematic import cell
 
 # IREF (10 uA) sets the unit leg at 1 uA; the code legs sum into a PMOS diode, so
-# I_SS = (code + 0.5) x 1 uA for codes 1 to 31, copied five times. Every mirror uses L = 2 um for matching.
+# I_SS = (code + 0.8) x 1 uA for codes 2 to 31 and 1.5 uA at code 1, copied five times. The
+# legs are 8 um x 16 um unit fingers at about 0.25 V of overdrive, so that their mismatch stays near 0.5% at code 1.
 
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("IREF", "in"),
          ("CODE4", "in"), ("CODE3", "in"), ("CODE2", "in"), ("CODE1", "in"), ("CODE0", "in"),
@@ -9,39 +10,46 @@ PORTS = [("VDD", "inout"), ("VSS", "inout"), ("IREF", "in"),
          ("IB", "out"), ("SNKIN", "out"), ("SNKBP", "out"), ("SNKLP", "out")]
 
 devices = [
-    ("MR", "nmos", "D=IREF G=IREF S=VSS B=VSS", "w=40u l=2u ng=10",
-     "reference diode, ten 4 um unit fingers for 10 uA"),
+    ("MR", "nmos", "D=IREF G=IREF S=VSS B=VSS", "w=80u l=16u ng=10",
+     "reference diode, ten unit fingers for 10 uA"),
 ]
 
 for bit in range(5):
     weight = 2 ** bit
     devices += [
-        (f"ML{bit}", "nmos", f"D=L{bit} G=IREF S=VSS B=VSS", f"w={4 * weight}u l=2u ng={weight}",
+        (f"ML{bit}", "nmos", f"D=L{bit} G=IREF S=VSS B=VSS", f"w={8 * weight}u l=16u ng={weight}",
          f"bit {bit} leg, {weight} unit fingers: {weight} uA"),
         (f"MW{bit}", "nmos", f"D=SUM G=CODE{bit} S=L{bit} B=VSS", f"w={2 * weight}u l=0.45u ng={max(1, weight // 4)}",
          f"bit {bit} switch in series with its leg"),
     ]
 
-# A half-unit leg, on for any code but 0, straightens the low end of the code map: moderate
-# inversion alone leaves code 2 about 10% under 2.5 MHz. Five parallel switches make the OR.
-devices.append(("MLH", "nmos", "D=LH G=IREF S=VSS B=VSS", "w=2u l=2u ng=1",
+# Offset legs straighten the code map, because moderate inversion alone leaves code 2 about
+# 10% under 2.5 MHz. A half unit is on for every code but 0 (five parallel switches make the
+# OR) and 0.3 unit more from code 2 up. Code 1 keeps the smaller offset, so the bottom of the
+# range stays under 2.5 MHz at the fast cold corner with mismatch.
+devices.append(("MLH", "nmos", "D=LH G=IREF S=VSS B=VSS", "w=4u l=16u ng=1",
                 "half a unit finger: 0.5 uA added to I_SS whenever the filter is on"))
 for bit in range(5):
     devices.append((f"MH{bit}", "nmos", f"D=SUM G=CODE{bit} S=LH B=VSS", "w=1u l=0.45u ng=1",
                     f"bit {bit} enables the half-unit leg"))
+devices.append(("MLT", "nmos", "D=LT G=IREF S=VSS B=VSS", "w=2.4u l=16u ng=1",
+                "0.3 of a unit finger: 0.3 uA more from code 2 up"))
+for bit in range(1, 5):
+    devices.append((f"MT{bit}", "nmos", f"D=SUM G=CODE{bit} S=LT B=VSS", "w=1u l=0.45u ng=1",
+                    f"bit {bit} enables the 0.3-unit leg"))
 
 devices += [
-    ("MPD", "pmos", "D=SUM G=SUM S=VDD B=VDD", "w=52u l=2u ng=4",
-     "sum diode, 1 to 31 uA; Vov about 0.15 V at code 8"),
+    ("MPD", "pmos", "D=SUM G=SUM S=VDD B=VDD", "w=52u l=8u ng=4",
+     "sum diode, 1 to 31 uA; long, so Vov is about 0.3 V at code 8 and the copies match"),
 ]
 for index in range(1, 6):
-    devices.append((f"MO{index}", "pmos", f"D=ISS{index} G=SUM S=VDD B=VDD", "w=52u l=2u ng=4",
+    devices.append((f"MO{index}", "pmos", f"D=ISS{index} G=SUM S=VDD B=VDD", "w=52u l=8u ng=4",
                     f"I_SS copy {index}, equal to MPD"))
 
 devices += [
-    ("MO6", "pmos", "D=SD G=SUM S=VDD B=VDD", "w=52u l=2u ng=4",
+    ("MO6", "pmos", "D=SD G=SUM S=VDD B=VDD", "w=52u l=8u ng=4",
      "I_SS copy for the DC sinks"),
-    ("MSD", "nmos", "D=SD G=SD S=VSS B=VSS", "w=19u l=2u ng=2",
+    ("MSD", "nmos", "D=SD G=SD S=VSS B=VSS", "w=38u l=4u ng=4",
      "sink diode, as M11 of the conveyors"),
     ("MSI", "nmos", "D=SNKIN G=SD S=VSS B=VSS", "w=1.5u l=2u ng=1",
      "takes P1's Y offset (about 8% of I_SS, out of Y) at VIN"),
@@ -49,7 +57,7 @@ devices += [
      "small sink at BP for the Y and Z offsets of N and its negres"),
     ("MSL", "nmos", "D=SNKLP G=SD S=VSS B=VSS", "w=0.5u l=2u ng=1",
      "small sink at LP for the Y offsets of P3 and its negres"),
-    ("MIB", "nmos", "D=IB G=IREF S=VSS B=VSS", "w=40u l=2u ng=10",
+    ("MIB", "nmos", "D=IB G=IREF S=VSS B=VSS", "w=80u l=16u ng=10",
      "fixed 10 uA I_B for the output buffer"),
 ]
 

@@ -6,13 +6,13 @@ S {}
 E {}
 T {bmirror} 0 -200 0 0 0.6 0.6 {}
 T {Written by cells/schematic.py from cells/bmirror.py. Edit the table, not this file.} 0 -140 0 0 0.3 0.3 {}
-T {reference diode, ten 4 um unit fingers for 10 uA} 406 180 0 0 0.25 0.25 {layer=4}
-T {bit 0 leg, 1 unit fingers: 1 uA} 826 180 0 0 0.25 0.25 {layer=4}
-T {bit 0 switch in series with its leg} 1135 180 0 0 0.25 0.25 {layer=4}
-T {bit 1 leg, 2 unit fingers: 2 uA} 1466 180 0 0 0.25 0.25 {layer=4}
-T {bit 1 switch in series with its leg} 1775 180 0 0 0.25 0.25 {layer=4}
-T {bit 2 leg, 4 unit fingers: 4 uA} 2106 180 0 0 0.25 0.25 {layer=4}
-T {bit 2 switch in series with its leg} 2415 180 0 0 0.25 0.25 {layer=4}
+T {reference diode, ten unit fingers for 10 uA} 406 180 0 0 0.25 0.25 {layer=4}
+T {bit 0 leg, 1 unit fingers: 1 uA} 806 180 0 0 0.25 0.25 {layer=4}
+T {bit 0 switch in series with its leg} 1115 180 0 0 0.25 0.25 {layer=4}
+T {bit 1 leg, 2 unit fingers: 2 uA} 1446 180 0 0 0.25 0.25 {layer=4}
+T {bit 1 switch in series with its leg} 1755 180 0 0 0.25 0.25 {layer=4}
+T {bit 2 leg, 4 unit fingers: 4 uA} 2086 180 0 0 0.25 0.25 {layer=4}
+T {bit 2 switch in series with its leg} 2395 180 0 0 0.25 0.25 {layer=4}
 T {bit 3 leg, 8 unit fingers: 8 uA} 406 440 0 0 0.25 0.25 {layer=4}
 T {bit 3 switch in series with its leg} 715 440 0 0 0.25 0.25 {layer=4}
 T {bit 4 leg, 16 unit fingers: 16 uA} 1046 440 0 0 0.25 0.25 {layer=4}
@@ -21,24 +21,30 @@ T {half a unit finger: 0.5 uA added to I_SS whenever
 the filter is on} 1706 440 0 0 0.25 0.25 {layer=4}
 T {bit 0 enables the half-unit leg} 2135 440 0 0 0.25 0.25 {layer=4}
 T {bit 1 enables the half-unit leg} 2435 440 0 0 0.25 0.25 {layer=4}
-T {bit 2 enables the half-unit leg} 415 740 0 0 0.25 0.25 {layer=4}
-T {bit 3 enables the half-unit leg} 715 740 0 0 0.25 0.25 {layer=4}
-T {bit 4 enables the half-unit leg} 1015 740 0 0 0.25 0.25 {layer=4}
-T {sum diode, 1 to 31 uA; Vov about 0.15 V at code 8} 1317 740 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 1, equal to MPD} 1757 740 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 2, equal to MPD} 2017 740 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 3, equal to MPD} 2277 740 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 4, equal to MPD} 2537 740 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 5, equal to MPD} 417 1040 0 0 0.25 0.25 {layer=4}
-T {I_SS copy for the DC sinks} 677 1040 0 0 0.25 0.25 {layer=4}
-T {sink diode, as M11 of the conveyors} 948 1040 0 0 0.25 0.25 {layer=4}
+T {bit 2 enables the half-unit leg} 415 720 0 0 0.25 0.25 {layer=4}
+T {bit 3 enables the half-unit leg} 715 720 0 0 0.25 0.25 {layer=4}
+T {bit 4 enables the half-unit leg} 1015 720 0 0 0.25 0.25 {layer=4}
+T {0.3 of a unit finger: 0.3 uA more from code 2 up} 1326 720 0 0 0.25 0.25 {layer=4}
+T {bit 1 enables the 0.3-unit leg} 1755 720 0 0 0.25 0.25 {layer=4}
+T {bit 2 enables the 0.3-unit leg} 2055 720 0 0 0.25 0.25 {layer=4}
+T {bit 3 enables the 0.3-unit leg} 2355 720 0 0 0.25 0.25 {layer=4}
+T {bit 4 enables the 0.3-unit leg} 415 1000 0 0 0.25 0.25 {layer=4}
+T {sum diode, 1 to 31 uA; long, so Vov is about 0.3 V
+at code 8 and the copies match} 717 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 1, equal to MPD} 1157 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 2, equal to MPD} 1417 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 3, equal to MPD} 1677 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 4, equal to MPD} 1937 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 5, equal to MPD} 2197 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy for the DC sinks} 2457 1000 0 0 0.25 0.25 {layer=4}
+T {sink diode, as M11 of the conveyors} 408 1300 0 0 0.25 0.25 {layer=4}
 T {takes P1's Y offset (about 8% of I_SS, out of Y)
-at VIN} 1288 1040 0 0 0.25 0.25 {layer=4}
+at VIN} 748 1300 0 0 0.25 0.25 {layer=4}
 T {small sink at BP for the Y and Z offsets of N and
-its negres} 1708 1040 0 0 0.25 0.25 {layer=4}
+its negres} 1168 1300 0 0 0.25 0.25 {layer=4}
 T {small sink at LP for the Y offsets of P3 and its
-negres} 2148 1040 0 0 0.25 0.25 {layer=4}
-T {fixed 10 uA I_B for the output buffer} 406 1300 0 0 0.25 0.25 {layer=4}
+negres} 1608 1300 0 0 0.25 0.25 {layer=4}
+T {fixed 10 uA I_B for the output buffer} 2026 1300 0 0 0.25 0.25 {layer=4}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=IREF}
@@ -56,42 +62,42 @@ C {devices/opin.sym} 0 520 0 0 {name=p14 lab=IB}
 C {devices/opin.sym} 0 560 0 0 {name=p15 lab=SNKIN}
 C {devices/opin.sym} 0 600 0 0 {name=p16 lab=SNKBP}
 C {devices/opin.sym} 0 640 0 0 {name=p17 lab=SNKLP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 100 0 0 {name=MR w=40u l=2u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 100 0 0 {name=MR w=80u l=16u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 70 1 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 460 100 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 500 130 3 0 {name=l3 lab=VSS}
 C {devices/lab_wire.sym} 500 100 3 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=ML0 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 70 1 0 {name=l5 lab=L0}
-C {devices/lab_pin.sym} 880 100 0 0 {name=l6 lab=IREF}
-C {devices/lab_pin.sym} 920 130 3 0 {name=l7 lab=VSS}
-C {devices/lab_wire.sym} 920 100 3 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 100 0 0 {name=MW0 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1240 70 1 0 {name=l9 lab=SUM}
-C {devices/lab_pin.sym} 1200 100 0 0 {name=l10 lab=CODE0}
-C {devices/lab_pin.sym} 1240 130 3 0 {name=l11 lab=L0}
-C {devices/lab_wire.sym} 1240 100 3 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 100 0 0 {name=ML1 w=8u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1560 70 1 0 {name=l13 lab=L1}
-C {devices/lab_pin.sym} 1520 100 0 0 {name=l14 lab=IREF}
-C {devices/lab_pin.sym} 1560 130 3 0 {name=l15 lab=VSS}
-C {devices/lab_wire.sym} 1560 100 3 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 100 0 0 {name=MW1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1880 70 1 0 {name=l17 lab=SUM}
-C {devices/lab_pin.sym} 1840 100 0 0 {name=l18 lab=CODE1}
-C {devices/lab_pin.sym} 1880 130 3 0 {name=l19 lab=L1}
-C {devices/lab_wire.sym} 1880 100 3 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 100 0 0 {name=ML2 w=16u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2200 70 1 0 {name=l21 lab=L2}
-C {devices/lab_pin.sym} 2160 100 0 0 {name=l22 lab=IREF}
-C {devices/lab_pin.sym} 2200 130 3 0 {name=l23 lab=VSS}
-C {devices/lab_wire.sym} 2200 100 3 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 100 0 0 {name=MW2 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2520 70 1 0 {name=l25 lab=SUM}
-C {devices/lab_pin.sym} 2480 100 0 0 {name=l26 lab=CODE2}
-C {devices/lab_pin.sym} 2520 130 3 0 {name=l27 lab=L2}
-C {devices/lab_wire.sym} 2520 100 3 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 360 0 0 {name=ML3 w=32u l=2u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 100 0 0 {name=ML0 w=8u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 70 1 0 {name=l5 lab=L0}
+C {devices/lab_pin.sym} 860 100 0 0 {name=l6 lab=IREF}
+C {devices/lab_pin.sym} 900 130 3 0 {name=l7 lab=VSS}
+C {devices/lab_wire.sym} 900 100 3 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MW0 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 70 1 0 {name=l9 lab=SUM}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l10 lab=CODE0}
+C {devices/lab_pin.sym} 1220 130 3 0 {name=l11 lab=L0}
+C {devices/lab_wire.sym} 1220 100 3 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 100 0 0 {name=ML1 w=16u l=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1540 70 1 0 {name=l13 lab=L1}
+C {devices/lab_pin.sym} 1500 100 0 0 {name=l14 lab=IREF}
+C {devices/lab_pin.sym} 1540 130 3 0 {name=l15 lab=VSS}
+C {devices/lab_wire.sym} 1540 100 3 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 100 0 0 {name=MW1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1860 70 1 0 {name=l17 lab=SUM}
+C {devices/lab_pin.sym} 1820 100 0 0 {name=l18 lab=CODE1}
+C {devices/lab_pin.sym} 1860 130 3 0 {name=l19 lab=L1}
+C {devices/lab_wire.sym} 1860 100 3 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 100 0 0 {name=ML2 w=32u l=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 70 1 0 {name=l21 lab=L2}
+C {devices/lab_pin.sym} 2140 100 0 0 {name=l22 lab=IREF}
+C {devices/lab_pin.sym} 2180 130 3 0 {name=l23 lab=VSS}
+C {devices/lab_wire.sym} 2180 100 3 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 100 0 0 {name=MW2 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2500 70 1 0 {name=l25 lab=SUM}
+C {devices/lab_pin.sym} 2460 100 0 0 {name=l26 lab=CODE2}
+C {devices/lab_pin.sym} 2500 130 3 0 {name=l27 lab=L2}
+C {devices/lab_wire.sym} 2500 100 3 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 360 0 0 {name=ML3 w=64u l=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 330 1 0 {name=l29 lab=L3}
 C {devices/lab_pin.sym} 460 360 0 0 {name=l30 lab=IREF}
 C {devices/lab_pin.sym} 500 390 3 0 {name=l31 lab=VSS}
@@ -101,7 +107,7 @@ C {devices/lab_pin.sym} 820 330 1 0 {name=l33 lab=SUM}
 C {devices/lab_pin.sym} 780 360 0 0 {name=l34 lab=CODE3}
 C {devices/lab_pin.sym} 820 390 3 0 {name=l35 lab=L3}
 C {devices/lab_wire.sym} 820 360 3 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 360 0 0 {name=ML4 w=64u l=2u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 360 0 0 {name=ML4 w=128u l=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 330 1 0 {name=l37 lab=L4}
 C {devices/lab_pin.sym} 1100 360 0 0 {name=l38 lab=IREF}
 C {devices/lab_pin.sym} 1140 390 3 0 {name=l39 lab=VSS}
@@ -111,7 +117,7 @@ C {devices/lab_pin.sym} 1480 330 1 0 {name=l41 lab=SUM}
 C {devices/lab_pin.sym} 1440 360 0 0 {name=l42 lab=CODE4}
 C {devices/lab_pin.sym} 1480 390 3 0 {name=l43 lab=L4}
 C {devices/lab_wire.sym} 1480 360 3 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 360 0 0 {name=MLH w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 360 0 0 {name=MLH w=4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1800 330 1 0 {name=l45 lab=LH}
 C {devices/lab_pin.sym} 1760 360 0 0 {name=l46 lab=IREF}
 C {devices/lab_pin.sym} 1800 390 3 0 {name=l47 lab=VSS}
@@ -141,63 +147,88 @@ C {devices/lab_pin.sym} 1120 610 1 0 {name=l65 lab=SUM}
 C {devices/lab_pin.sym} 1080 640 0 0 {name=l66 lab=CODE4}
 C {devices/lab_pin.sym} 1120 670 3 0 {name=l67 lab=LH}
 C {devices/lab_wire.sym} 1120 640 3 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 640 0 0 {name=MPD w=52u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1400 670 3 0 {name=l69 lab=SUM}
-C {devices/lab_pin.sym} 1360 640 0 0 {name=l70 lab=SUM}
-C {devices/lab_pin.sym} 1400 610 1 0 {name=l71 lab=VDD}
-C {devices/lab_wire.sym} 1400 640 3 1 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 640 0 0 {name=MO1 w=52u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1840 670 3 0 {name=l73 lab=ISS1}
-C {devices/lab_pin.sym} 1800 640 0 0 {name=l74 lab=SUM}
-C {devices/lab_pin.sym} 1840 610 1 0 {name=l75 lab=VDD}
-C {devices/lab_wire.sym} 1840 640 3 1 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 640 0 0 {name=MO2 w=52u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 670 3 0 {name=l77 lab=ISS2}
-C {devices/lab_pin.sym} 2060 640 0 0 {name=l78 lab=SUM}
-C {devices/lab_pin.sym} 2100 610 1 0 {name=l79 lab=VDD}
-C {devices/lab_wire.sym} 2100 640 3 1 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 640 0 0 {name=MO3 w=52u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2360 670 3 0 {name=l81 lab=ISS3}
-C {devices/lab_pin.sym} 2320 640 0 0 {name=l82 lab=SUM}
-C {devices/lab_pin.sym} 2360 610 1 0 {name=l83 lab=VDD}
-C {devices/lab_wire.sym} 2360 640 3 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 640 0 0 {name=MO4 w=52u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 670 3 0 {name=l85 lab=ISS4}
-C {devices/lab_pin.sym} 2580 640 0 0 {name=l86 lab=SUM}
-C {devices/lab_pin.sym} 2620 610 1 0 {name=l87 lab=VDD}
-C {devices/lab_wire.sym} 2620 640 3 1 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 940 0 0 {name=MO5 w=52u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 970 3 0 {name=l89 lab=ISS5}
-C {devices/lab_pin.sym} 460 940 0 0 {name=l90 lab=SUM}
-C {devices/lab_pin.sym} 500 910 1 0 {name=l91 lab=VDD}
-C {devices/lab_wire.sym} 500 940 3 1 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 940 0 0 {name=MO6 w=52u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 760 970 3 0 {name=l93 lab=SD}
-C {devices/lab_pin.sym} 720 940 0 0 {name=l94 lab=SUM}
-C {devices/lab_pin.sym} 760 910 1 0 {name=l95 lab=VDD}
-C {devices/lab_wire.sym} 760 940 3 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 940 0 0 {name=MSD w=19u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 910 1 0 {name=l97 lab=SD}
-C {devices/lab_pin.sym} 980 940 0 0 {name=l98 lab=SD}
-C {devices/lab_pin.sym} 1020 970 3 0 {name=l99 lab=VSS}
-C {devices/lab_wire.sym} 1020 940 3 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 940 0 0 {name=MSI w=1.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1360 910 1 0 {name=l101 lab=SNKIN}
-C {devices/lab_pin.sym} 1320 940 0 0 {name=l102 lab=SD}
-C {devices/lab_pin.sym} 1360 970 3 0 {name=l103 lab=VSS}
-C {devices/lab_wire.sym} 1360 940 3 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 940 0 0 {name=MSB w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 910 1 0 {name=l105 lab=SNKBP}
-C {devices/lab_pin.sym} 1740 940 0 0 {name=l106 lab=SD}
-C {devices/lab_pin.sym} 1780 970 3 0 {name=l107 lab=VSS}
-C {devices/lab_wire.sym} 1780 940 3 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 940 0 0 {name=MSL w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2220 910 1 0 {name=l109 lab=SNKLP}
-C {devices/lab_pin.sym} 2180 940 0 0 {name=l110 lab=SD}
-C {devices/lab_pin.sym} 2220 970 3 0 {name=l111 lab=VSS}
-C {devices/lab_wire.sym} 2220 940 3 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1220 0 0 {name=MIB w=40u l=2u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 1190 1 0 {name=l113 lab=IB}
-C {devices/lab_pin.sym} 460 1220 0 0 {name=l114 lab=IREF}
-C {devices/lab_pin.sym} 500 1250 3 0 {name=l115 lab=VSS}
-C {devices/lab_wire.sym} 500 1220 3 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 640 0 0 {name=MLT w=2.4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 610 1 0 {name=l69 lab=LT}
+C {devices/lab_pin.sym} 1380 640 0 0 {name=l70 lab=IREF}
+C {devices/lab_pin.sym} 1420 670 3 0 {name=l71 lab=VSS}
+C {devices/lab_wire.sym} 1420 640 3 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 640 0 0 {name=MT1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1860 610 1 0 {name=l73 lab=SUM}
+C {devices/lab_pin.sym} 1820 640 0 0 {name=l74 lab=CODE1}
+C {devices/lab_pin.sym} 1860 670 3 0 {name=l75 lab=LT}
+C {devices/lab_wire.sym} 1860 640 3 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 640 0 0 {name=MT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2160 610 1 0 {name=l77 lab=SUM}
+C {devices/lab_pin.sym} 2120 640 0 0 {name=l78 lab=CODE2}
+C {devices/lab_pin.sym} 2160 670 3 0 {name=l79 lab=LT}
+C {devices/lab_wire.sym} 2160 640 3 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2440 640 0 0 {name=MT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2460 610 1 0 {name=l81 lab=SUM}
+C {devices/lab_pin.sym} 2420 640 0 0 {name=l82 lab=CODE3}
+C {devices/lab_pin.sym} 2460 670 3 0 {name=l83 lab=LT}
+C {devices/lab_wire.sym} 2460 640 3 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=MT4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 870 1 0 {name=l85 lab=SUM}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l86 lab=CODE4}
+C {devices/lab_pin.sym} 520 930 3 0 {name=l87 lab=LT}
+C {devices/lab_wire.sym} 520 900 3 1 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 900 0 0 {name=MPD w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 930 3 0 {name=l89 lab=SUM}
+C {devices/lab_pin.sym} 760 900 0 0 {name=l90 lab=SUM}
+C {devices/lab_pin.sym} 800 870 1 0 {name=l91 lab=VDD}
+C {devices/lab_wire.sym} 800 900 3 1 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 900 0 0 {name=MO1 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 930 3 0 {name=l93 lab=ISS1}
+C {devices/lab_pin.sym} 1200 900 0 0 {name=l94 lab=SUM}
+C {devices/lab_pin.sym} 1240 870 1 0 {name=l95 lab=VDD}
+C {devices/lab_wire.sym} 1240 900 3 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 900 0 0 {name=MO2 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 930 3 0 {name=l97 lab=ISS2}
+C {devices/lab_pin.sym} 1460 900 0 0 {name=l98 lab=SUM}
+C {devices/lab_pin.sym} 1500 870 1 0 {name=l99 lab=VDD}
+C {devices/lab_wire.sym} 1500 900 3 1 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 900 0 0 {name=MO3 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1760 930 3 0 {name=l101 lab=ISS3}
+C {devices/lab_pin.sym} 1720 900 0 0 {name=l102 lab=SUM}
+C {devices/lab_pin.sym} 1760 870 1 0 {name=l103 lab=VDD}
+C {devices/lab_wire.sym} 1760 900 3 1 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MO4 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 930 3 0 {name=l105 lab=ISS4}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l106 lab=SUM}
+C {devices/lab_pin.sym} 2020 870 1 0 {name=l107 lab=VDD}
+C {devices/lab_wire.sym} 2020 900 3 1 {name=l108 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 900 0 0 {name=MO5 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 930 3 0 {name=l109 lab=ISS5}
+C {devices/lab_pin.sym} 2240 900 0 0 {name=l110 lab=SUM}
+C {devices/lab_pin.sym} 2280 870 1 0 {name=l111 lab=VDD}
+C {devices/lab_wire.sym} 2280 900 3 1 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 900 0 0 {name=MO6 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 930 3 0 {name=l113 lab=SD}
+C {devices/lab_pin.sym} 2500 900 0 0 {name=l114 lab=SUM}
+C {devices/lab_pin.sym} 2540 870 1 0 {name=l115 lab=VDD}
+C {devices/lab_wire.sym} 2540 900 3 1 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1220 0 0 {name=MSD w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 1190 1 0 {name=l117 lab=SD}
+C {devices/lab_pin.sym} 440 1220 0 0 {name=l118 lab=SD}
+C {devices/lab_pin.sym} 480 1250 3 0 {name=l119 lab=VSS}
+C {devices/lab_wire.sym} 480 1220 3 1 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1220 0 0 {name=MSI w=1.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1190 1 0 {name=l121 lab=SNKIN}
+C {devices/lab_pin.sym} 780 1220 0 0 {name=l122 lab=SD}
+C {devices/lab_pin.sym} 820 1250 3 0 {name=l123 lab=VSS}
+C {devices/lab_wire.sym} 820 1220 3 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 1220 0 0 {name=MSB w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 1190 1 0 {name=l125 lab=SNKBP}
+C {devices/lab_pin.sym} 1200 1220 0 0 {name=l126 lab=SD}
+C {devices/lab_pin.sym} 1240 1250 3 0 {name=l127 lab=VSS}
+C {devices/lab_wire.sym} 1240 1220 3 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 1220 0 0 {name=MSL w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1190 1 0 {name=l129 lab=SNKLP}
+C {devices/lab_pin.sym} 1640 1220 0 0 {name=l130 lab=SD}
+C {devices/lab_pin.sym} 1680 1250 3 0 {name=l131 lab=VSS}
+C {devices/lab_wire.sym} 1680 1220 3 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1220 0 0 {name=MIB w=80u l=16u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1190 1 0 {name=l133 lab=IB}
+C {devices/lab_pin.sym} 2080 1220 0 0 {name=l134 lab=IREF}
+C {devices/lab_pin.sym} 2120 1250 3 0 {name=l135 lab=VSS}
+C {devices/lab_wire.sym} 2120 1220 3 1 {name=l136 lab=VSS}

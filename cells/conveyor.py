@@ -5,15 +5,15 @@ from schematic import cell
 # above VREF carries no body effect and VREF can stay at VDD/2.
 
 BIAS = [
-    ("M11", "nmos", "D=ISS G=ISS S=VSS B=VSS", "w=19u l=2u ng=2",
-     "I_SS diode; long L so the copies track with Vds, Vov near 0.15 V at code 8"),
-    ("M12", "nmos", "D=G3 G=ISS S=VSS B=VSS", "w=19u l=2u ng=2",
+    ("M11", "nmos", "D=ISS G=ISS S=VSS B=VSS", "w=38u l=4u ng=4",
+     "I_SS diode; 152 um2 of gate so the copies match to about 1% at code 1, Vov near 0.15 V at code 8"),
+    ("M12", "nmos", "D=G3 G=ISS S=VSS B=VSS", "w=38u l=4u ng=4",
      "sinks I_SS from the PMOS half of the loop; Vdsat under 0.15 V at code 8"),
-    ("M13", "nmos", "D=P9 G=ISS S=VSS B=VSS", "w=19u l=2u ng=2",
+    ("M13", "nmos", "D=P9 G=ISS S=VSS B=VSS", "w=38u l=4u ng=4",
      "feeds I_SS to the PMOS bias diode"),
-    ("M9", "pmos", "D=P9 G=P9 S=VDD B=VDD", "w=54u l=2u ng=4",
-     "PMOS bias diode, wide for low Vdsat in M10"),
-    ("M10", "pmos", "D=G1 G=P9 S=VDD B=VDD", "w=54u l=2u ng=4",
+    ("M9", "pmos", "D=P9 G=P9 S=VDD B=VDD", "w=108u l=4u ng=8",
+     "PMOS bias diode, wide for low Vdsat in M10, long for matching"),
+    ("M10", "pmos", "D=G1 G=P9 S=VDD B=VDD", "w=108u l=4u ng=8",
      "sources I_SS into the NMOS half of the loop; keeps 0.6 V at ss_hot code 31"),
 ]
 

@@ -12,7 +12,7 @@ xbank NX VREF VSS CODE4 CODE3 CODE2 CODE1 CODE0 r0bank_bp
 * r_s puts a zero on P1's output-mirror pole (about 210 MHz at code 8)
 xrs OUT RS VSS rppd w=2u l=1.3u b=0
 * 64.2 um square MIM, about 6.2 pF; sets code 8 near 5.15 MHz
-xc RS VREF cap_cmim w=64.2u l=64.2u
+xc RS VREF cap_cmim w=63.1u l=63.1u
 
 * estimated wire loads
 xwo OUT VSS cparasitic c=40f

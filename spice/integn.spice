@@ -11,7 +11,7 @@ xbank NX VREF VSS CODE4 CODE3 CODE2 CODE1 CODE0 r0bank_lp
 
 * N has two mirror poles in cascade, so its r_s is about twice that of integ
 xrs OUT RS VSS rppd w=2u l=2.6u b=0
-xc RS VREF cap_cmim w=64.2u l=64.2u
+xc RS VREF cap_cmim w=63.1u l=63.1u
 
 * estimated wire loads
 xwo OUT VSS cparasitic c=40f
