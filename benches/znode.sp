@@ -63,7 +63,7 @@ while index < 31
 
   * One operating point a code: a decade sweep from f0/1e7 ends exactly on f0, and its
   * first point stands in for DC.
-  let f0 = 5.15e6 * sqrt(thiscode / 8)
+  let f0 = 5.0e6 * sqrt((thiscode + 0.8) / 8.8)
   let fa = f0 / 1e7
   ac dec 1 $&fa $&f0
   let last = length(frequency) - 1
@@ -80,8 +80,8 @@ while index < 31
   let sum_yre_bp[index] = -real(test_bp[last])
   let sum_yre_lp[index] = -real(test_lp[last])
   let fend = real(frequency[last])
-  let sum_w0c_bp[index] = 2 * pi * fend * 6.2e-12
-  let sum_w0c_lp[index] = 2 * pi * fend * 6.2e-12
+  let sum_w0c_bp[index] = 2 * pi * fend * 6.0e-12
+  let sum_w0c_lp[index] = 2 * pi * fend * 6.0e-12
   if abs(fend / f0 - 1) > 1e-3
     echo Error: the sweep missed f0 at code $&thiscode
   end

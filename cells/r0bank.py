@@ -23,6 +23,6 @@ def bank(name, unit_length, unit_ohms, node):
 
 
 CELLS = [
-    bank("r0bank_bp", 2218.6, "1.14 MOhm", "BP"),
-    bank("r0bank_lp", 3386.3, "1.74 MOhm", "LP"),
+    bank("r0bank_bp", 2551, "1.31 MOhm", "BP"),
+    bank("r0bank_lp", 4741, "2.44 MOhm", "LP"),
 ]

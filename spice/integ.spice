@@ -9,10 +9,11 @@ xp1 VDD VSS IN VREF OUT ISS cccii_p
 xneg VDD VSS OUT NX ISSN negres
 xbank NX VREF VSS CODE4 CODE3 CODE2 CODE1 CODE0 r0bank_bp
 
-* r_s puts a zero on P1's output-mirror pole (about 210 MHz at code 8)
-xrs OUT RS VSS rppd w=2u l=1.3u b=0
-* 64.2 um square MIM, about 6.2 pF; sets code 8 near 5.15 MHz
-xc RS VREF cap_cmim w=63.1u l=63.1u
+* 63.1 um square MIM, about 6.0 pF, top plate on the node; code 8 near 5.0 MHz
+xc OUT RS cap_cmim w=63.1u l=63.1u
+
+* triode zero under the MIM, tracking Rx over codes
+xrz VSS RS VREF ISS rzero_bp
 
 * estimated wire loads
 xwo OUT VSS cparasitic c=40f

@@ -9,9 +9,9 @@ xn VDD VSS IN VREF OUT OUTB ISS cccii_n
 xneg VDD VSS OUT NX ISSN negres
 xbank NX VREF VSS CODE4 CODE3 CODE2 CODE1 CODE0 r0bank_lp
 
-* N has two mirror poles in cascade, so its r_s is about twice that of integ
-xrs OUT RS VSS rppd w=2u l=2.6u b=0
-xc RS VREF cap_cmim w=63.1u l=63.1u
+* MIM as in integ; N has two mirror poles in cascade, so its zero is the larger
+xc OUT RS cap_cmim w=63.1u l=63.1u
+xrz VSS RS VREF ISS rzero_lp
 
 * estimated wire loads
 xwo OUT VSS cparasitic c=40f
