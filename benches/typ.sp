@@ -13,6 +13,17 @@ cload vout 0 2p
 
 .control
 set num_threads=1
+
+* DC LEVELS AGAINST VREF
+op
+let dc_bp_mv = 1000 * (v(xdut.bp) - v(vref))
+let dc_lp_mv = 1000 * (v(xdut.lp) - v(vref))
+let dc_vout_mv = 1000 * (v(vout) - v(vref))
+echo "dc_bp_mv = $&dc_bp_mv"
+echo "dc_lp_mv = $&dc_lp_mv"
+echo "dc_vout_mv = $&dc_vout_mv"
+destroy all
+
 save vin vout
 ac dec 200 1meg 25meg
 write typ_ac.raw v(vin) v(vout)
