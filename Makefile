@@ -15,7 +15,7 @@ STAMP := $(BUILD_DIR)/schematics.stamp
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: netlist netlists clean test typ bode mc layout pex model-check datasheet
+.PHONY: netlist netlists clean test typ bode mc crossings phase-sweep layout pex model-check datasheet
 .DELETE_ON_ERROR:
 
 # SCHEMATICS
@@ -78,5 +78,21 @@ CORNER_NAME = $(if $(filter tt,$(CORNER)),tt,$(CORNER)_cold)
 bode: netlist
 	signoff sim signoff/abalune.toml $(BLOCK) --corner $(CORNER_NAME) --at temp=$(TEMP)
 
-mc layout pex model-check datasheet:
+# Fixed-seed mismatch set of every bench at typical and at each row's tightest corner
+SEED ?= 1
+SAMPLES ?= 30
+mc: netlist
+	$(PYTHON) scripts/mc.py --samples $(SAMPLES) --seed $(SEED) --jobs $(JOBS)
+
+# integ's phase error at codes 1 to 31 and the five corners
+phase-sweep: netlist
+	$(PYTHON) scripts/phase_sweep.py --jobs $(JOBS)
+
+# Every bench once at the crossings of supply, temperature and passives
+CROSSINGS = ss_cold_3v6,ff_hot_3v0,ss_bcs,ff_wcs
+crossings: netlist
+	signoff sim runs/crossings.toml tune integ znode near5 hd3 typ start \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD_DIR)/crossings
+
+layout pex model-check datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -24,10 +24,13 @@ Bias
 - I_SS comes from a 5-bit binary mirror (``bmirror``) fed by a 10 uA IREF, with a unit of
   1 uA, in place of an ideal current source. Five matched copies feed P1, P3, N and the two
   negative-resistance conveyors.
-- A half-unit leg is on for every code but 0. Moderate inversion makes the centre
-  frequency rise faster than sqrt(code) at the low end, and the added 0.5 uA brings code 2
-  back to 2.5 MHz at typical while code 1 stays under 2.5 MHz at the fast corner.
-- The bias mirrors use L = 2 um, and the loop and output mirrors L = 1 um.
+- Offset legs shape the code map. Moderate inversion makes the centre frequency rise
+  faster than sqrt(code) at the low end. A half unit is added for every code but 0, and
+  0.3 unit more from code 2 up, so I_SS is 1.5 uA at code 1 and (code + 0.8) uA above.
+  This brings codes 2, 8 and 18 to 2.5, 5 and 7.5 MHz at typical while code 1 stays under
+  2.5 MHz at the fast cold corner.
+- The code legs are 8 um x 16 um unit fingers and the conveyors' bias mirrors use L = 4 um,
+  for matching. The loop and output mirrors keep L = 1 um for speed.
 
 Offsets
 -------
@@ -50,8 +53,12 @@ Compensation
   by the code bits through hv NMOS switches at the X end. Rz falls as I_SS rises, so R0
   follows the code and the compensation tracks the tuning. Each integrating node has its
   own bank (``r0bank_bp``, ``r0bank_lp``), because the two nodes carry different loads.
-- r_s (rppd) in series with C puts a zero on the output-mirror pole. The inverting
-  integrator has two mirror poles in cascade, so it has its own, larger r_s.
+- r_s in series with C puts a zero on the output-mirror pole, as in the original. Here it
+  is a PMOS in triode (``rzero``) between the MIM's bottom plate and VREF, with its gate set
+  by a diode that carries a quarter of I_SS. Its resistance then falls as 1/sqrt(I_SS), as
+  Rx does, so the lead at the unity-gain frequency stays the same at every code. A fixed
+  rppd r_s nulls the mirror-pole lag at one code only. The inverting integrator has two
+  mirror poles in cascade, so its triode is narrower.
 
 Filter
 ------
@@ -59,5 +66,5 @@ Filter
 - The original is a single integrator. Abalune is a two-integrator loop with a CCCII-
   (cross-coupled mirrors, outputs ZA = -i_x and ZB = -i_x/2) that sets Q = 2, and a PMOS
   source follower that drives the 2 pF output.
-- C is a MIM capacitor of about 6.2 pF on each node, chosen for 5.1 MHz at code 8 at
-  typical.
+- C is a MIM capacitor of about 6.0 pF on each node, chosen for 5.0 MHz at code 8 at
+  typical. Its top plate is on the integrating node.

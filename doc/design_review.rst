@@ -118,3 +118,125 @@ Second review
        (the current of the integrator's own VREF copy), and takes 1/Rz = 1/Req + 1/|R_neg|.
        N's Y load on BP is a separate conveyor, so the ZB damping is not counted as load.
      - ``znode`` row. Fixed.
+
+Review of the first whole circuit
+---------------------------------
+
+One reviewer who had no part in the design read the specification, the plan and the first
+whole circuit, worked cases by hand and ran three short simulations. Status is that of the
+signoff run named in ``README.md`` unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - C1
+     - The code map has no room for mismatch. Over 20 fixed-seed samples f1 at ff_cold
+       reached 2.4999 MHz (sigma 3.1%), and at typical f2, f8 and f18 left their 5% windows
+       in 4, 4 and 14 of 40 samples.
+     - fails tuning_low and typ_fc under mismatch
+     - The conveyors' bias mirrors at four times the gate area, the code legs at 8 um x 16 um
+       unit fingers and about twice the overdrive, the code map reshaped (an extra 0.3 unit
+       from code 2 up) and centred. Runs on scratch copies of the netlists showed that most
+       of the remaining spread comes from the conveyors' NMOS output mirrors and translinear
+       loops, which set the mirror pole and the headroom, so they were left as they are
+       (``failures/code-map-mismatch.md``).
+     - Project rows ``typ_f2``, ``typ_f8``, ``typ_f18`` at typical and ``tuning_low_mc``,
+       ``tuning_high_mc`` at ff_cold and ss_hot, each over 20 samples in CI; ``make mc``
+       (``mc.md``). Met, with about 1% of room at f2 and f18.
+   * - C2
+     - The integrator's phase error swings with the code, from 1.7 deg of lag at ff_hot
+       code 2 to 1.7 deg of lead at ss_cold code 18, and wiring on P1's loop and mirror
+       nodes only adds lag.
+     - fails integ_phase after layout
+     - The fixed rppd r_s is replaced by ``rzero``: a triode PMOS under the MIM, biased from
+       a quarter of I_SS, whose Ron follows Rx over codes, process and temperature
+       (reviewed below, Z1-Z6).
+     - 31-code phase sweep at five corners (``phase_sweep.md``); ``integ_phase`` on the
+       extracted core.
+   * - C3
+     - signoff cannot judge a drawn block that holds the kit's isolbox (lvs: "uses isolbox,
+       which is neither a defined subcircuit nor a device of the kit"; pex: "Magic can't
+       extract the isolbox").
+     - blocks the extracted rows
+     - The project's own extraction (Magic's capacitance netlist with one isolbox line for
+       each drawn well) is given as ``extracted``. The lvs item stays pending under
+       'tool:', and netgen with the kit's setup stands in.
+     - ``signoff/integ.toml``; the netgen match of ``make pex`` in ``make test``.
+   * - C4
+     - A model built from Rx, Rz, Cz and one mirror pole misses model_f0 by 6.4% at code 2,
+       because N's ZA and ZB current gains are not 1.
+     - fails model_f0
+     - Not built yet. The Verilog-A model takes each output's current gain from the block
+       runs at its corner.
+     - ``model_f0``, pending with the model.
+   * - C5
+     - The isolated p-wells conduct when VREF or VIN rises before VDD (about 1.2 mA from
+       VREF into VDD at VDD = 0).
+     - risk
+     - Not built yet. Absolute maximum ratings for VREF and VIN in the data sheet, and a
+       start-up run with VREF leading VDD.
+     - The data sheet and that start-up run, pending with the data sheet.
+
+Review of the tracking zero
+---------------------------
+
+Before ``rzero`` was built, a reviewer who had no part in it checked the proposal against
+the specification and ran the integ, near5, hd3 and start benches on scratch copies at the
+five corners. Findings that held:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - Z1
+     - The proposal gave integn's triode twice the width of integ's, which halves its
+       resistance, but N needs about twice integ's r_s. Q near 5 MHz then reads 2.41 at tt
+       and 2.56 at ff_hot.
+     - blocking (q)
+     - integn's MT is narrower than integ's (120 um against 180 um at the same diode).
+     - ``q`` and ``q_tight`` rows. Met, Q 1.94 to 2.15 over the corners.
+   * - Z2
+     - MT was sized by hand about 1.6 times too wide. The lead falls to 1.3 deg and integ
+       lags 1.99 deg at ff_hot code 18 on the schematic, which leaves nothing for wiring.
+     - blocking on the extracted core
+     - MT sized by simulation.
+     - ``integ_phase`` on the extracted core; ``phase_sweep.md``.
+   * - Z3
+     - The spread over corners does not vanish. The MIM corner moves fu against the mirror
+       pole by about 0.65 deg and 1/G0 moves by about 0.3 deg, and Ron/Rx follows neither.
+     - risk
+     - The spread is budgeted as it is (1.8 deg on the schematic), and the drawn core's
+       zero is set for the extracted netlist, where wiring adds lag.
+     - ``phase_sweep.md``; ``integ_phase`` on the extracted core.
+   * - Z4
+     - MB has only 0.19 V of Vds at ss_cold and ss_hot, code 31, with MD at W/L 1.5.
+     - minor
+     - MD at W/L 5 (10.5 um x 2 um), so MB keeps about 0.45 V, and MT widened to match.
+     - ``tune`` at ss_hot (``tuning_high``).
+   * - Z5
+     - Each rzero draws up to about 9 uA from VREF at code 31, twice the first estimate.
+     - minor
+     - The VREF load current against code goes in the data sheet.
+     - The data sheet, pending.
+   * - Z6
+     - The zero moves the code map: typ_f18 rose toward its 7.875 MHz limit with one trial
+       sizing.
+     - minor
+     - The code map was centred after the final sizing.
+     - ``typ_f18`` over 20 samples. Met.
+
+Checked and found sound by that reviewer: MT stays linear at 200 mVpp (HD3 unchanged), Ron
+follows the square-root law within 3% from code 1 to 8, no junction conducts at code 0 or
+with VREF up before VDD, Ron mismatch costs at most 0.06 deg, and MT adds no flicker noise
+because it carries no DC current.

@@ -96,7 +96,8 @@ def main(argv):
         print(" ".join(command), flush=True)
         with open(log, "w") as handle:
             result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
+        # A row missed in some sample also ends signoff sim with 1; that is a result to print
+        if result.returncode != 0 and not re.search(r"^row \w+, missed", log.read_text(), re.MULTILINE):
             print(log.read_text(), file=sys.stderr)
             print(f"mc.py: signoff sim exited with {result.returncode}", file=sys.stderr)
             return 1
@@ -111,7 +112,10 @@ def main(argv):
                 raise McError(f"{folder}: missing, so bench {bench} did not run")
             for line in summary(folder):
                 print(line.replace("| ", f"| {bench} ", 1))
-        rows = [match.groups() for match in map(ROW.match, log.read_text().splitlines()) if match]
+        rows = {}
+        for match in map(ROW.match, log.read_text().splitlines()):
+            if match:
+                rows.setdefault(match.group(1), match.groups()[1:])
         if not rows:
             raise McError(f"{log}: no sampled row was judged")
     except McError as error:
@@ -119,7 +123,7 @@ def main(argv):
         return 1
 
     print("\nRows over the samples, as signoff judged them:\n")
-    for name, verdict, text in rows:
+    for name, (verdict, text) in rows.items():
         print(f"- {name}: {verdict}, {text}")
     return 0
 

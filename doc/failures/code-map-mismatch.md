@@ -1,0 +1,47 @@
+# Code map under mismatch
+
+## What failed
+With the first cut's 4 um x 2 um code legs and L = 2 um bias mirrors, the centre frequency
+at code 1 had a sigma of 3.1% at ff_cold over 20 fixed-seed samples, and the typical code
+map left its 5% windows in several samples (review finding C1).
+
+## Where the spread comes from
+We turned the kit's mismatch off (`mm_ok=0`) on one group of devices at a time in scratch
+copies of the netlists and ran `signoff sim signoff/abalune.toml tune --corner tt --samples
+20` on each. The netlists had the conveyors' bias mirrors at four times their first gate
+area and 8 um x 4 um code legs, an intermediate state between commits e0a8310 and cd36ee4.
+Sigma of f2 at typical (nominal 2.32 MHz):
+
+| Mismatch on | Sigma of f2 |
+|---|---|
+| every device | 2.0% |
+| bmirror only | 1.1% |
+| the conveyors only | 1.8% |
+| the conveyors' output mirrors only | 2.1% |
+| the conveyors' translinear loops only | 1.4% |
+| the conveyors' bias mirrors only | 0.5% |
+
+The groups are not independent, so the squares do not add up exactly, but the order is
+clear. P3 and N set f0, and their NMOS output mirrors (7 um x 1 um) and loops carry most of
+the spread. The bias mirrors that the review named are a small part once they are four
+times larger.
+
+## Fixes
+- The conveyors' bias mirrors M9 to M13 at four times the gate area, same W/L (commit cd36ee4).
+- The code legs of bmirror as 8 um x 16 um unit fingers, at about twice the overdrive, and
+  the PMOS sum diode and copies at L = 8 um. The bmirror part of the spread fell by about
+  three.
+- The longer bias sources carry less channel-length current, so every centre frequency fell
+  by about 6%. C was reduced to 63.1 um square and the code map reshaped: a half unit for
+  every code and 0.3 unit more from code 2 up. Code 1 keeps the smaller offset, so the
+  bottom of the range stays under 2.5 MHz at ff_cold.
+- We tried the NMOS output mirrors at four times the gate area. Sigma of f2 only fell to
+  1.95%, while G0 rose to 44 dB, the Z-node ratio fell to 0.94 and Q rose to 2.39 at
+  typical, so the trial was dropped. Halving that spread needs either more overdrive, which
+  the headroom at ss_hot code 31 does not allow, or a slower mirror pole.
+
+## Result
+The rows over 20 samples hold in the whole run named in `README.md`, but with about 1% of
+room at f2 and f18 at typical. Sigma of f2 at typical is still about 2%, so a different
+seed or a change of netlist that reorders the draws can put a sample outside. `mc.md` has
+the 30-sample set.
