@@ -88,10 +88,11 @@ mc: netlist
 phase-sweep: netlist
 	$(PYTHON) scripts/phase_sweep.py --jobs $(JOBS)
 
-# Every bench once at the crossings of supply, temperature and passives
+# Every bench once at the crossings of supply, temperature and passives; typ is left out,
+# because its rows are set at typical only
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ss_bcs,ff_wcs
 crossings: netlist
-	signoff sim runs/crossings.toml tune integ znode near5 hd3 typ start \
+	signoff sim runs/crossings.toml tune integ znode near5 hd3 start \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD_DIR)/crossings
 
 layout pex model-check datasheet:
