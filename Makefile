@@ -15,7 +15,7 @@ STAMP := $(BUILD_DIR)/schematics.stamp
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: netlist netlists clean test typ bode mc crossings phase-sweep layout pex model-check datasheet
+.PHONY: netlist netlists clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check datasheet
 .DELETE_ON_ERROR:
 
 # SCHEMATICS
@@ -57,7 +57,7 @@ clean:
 JOBS ?= $(shell nproc)
 CONFIGS = $(wildcard signoff/*.toml)
 
-test: netlist
+test: netlist lvs $(DRAWN)
 	$(PYTHON) -m pytest -q tests
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
@@ -95,5 +95,62 @@ crossings: netlist
 	signoff sim runs/crossings.toml tune integ znode near5 hd3 start \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD_DIR)/crossings
 
-layout pex model-check datasheet:
+# LAYOUT
+# Magic runs the layout script in build/layout. A Tcl error there ends the script before the
+# GDS is written, and Magic still exits 0, so the log and the GDS are both checked.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+LAYOUT_DIR = $(BUILD_DIR)/layout
+GDS = $(LAYOUT_DIR)/integ.gds
+INTEG_LEAVES = $(addprefix $(BUILD_DIR)/,cccii_p.spice negres.spice r0bank_bp.spice rzero_bp.spice)
+BENCH_CELLS = $(addprefix $(BUILD_DIR)/,bmirror.spice cccii_n.spice cccii_p.spice sfbuf.spice)
+NETLISTS_OF = $(PYTHON) scripts/integ_netlists.py
+DRAWN = $(BUILD_DIR)/integ_extracted.spice $(BUILD_DIR)/integ_schematic.spice $(BUILD_DIR)/integ_loads.spice
+
+layout: $(GDS)
+
+$(GDS): layout/integ.tcl scripts/extblock.py
+	@test -f "$(MAGICRC)" || { echo "IHP SG13G2 magicrc not found, check PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/*.mag $(LAYOUT_DIR)/*.ext $@
+	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/layout/integ.tcl < /dev/null > magic.log 2>&1
+	@! grep -i -e '^error' -e 'error parsing' $(LAYOUT_DIR)/magic.log || { echo "$@: Magic reported an error" >&2; exit 1; }
+	@test -s $@ || { tail -20 $(LAYOUT_DIR)/magic.log >&2; echo "$@: no GDS written" >&2; exit 1; }
+	klayout -zz -rd gds=$@ -r scripts/extblock.py
+
+$(LAYOUT_DIR)/integ_magic.spice $(LAYOUT_DIR)/integ_lvs.spice &: $(GDS) layout/extract.tcl
+	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
+	@test -s $(LAYOUT_DIR)/integ_magic.spice -a -s $(LAYOUT_DIR)/integ_lvs.spice \
+		|| { tail -20 $(LAYOUT_DIR)/extract.log >&2; echo "Magic wrote no netlist of integ" >&2; exit 1; }
+
+$(BUILD_DIR)/integ_reference.spice $(BUILD_DIR)/integ_schematic.spice &: $(STAMP) $(INTEG_LEAVES) spice/integ.spice scripts/integ_netlists.py
+	$(NETLISTS_OF) reference -o $(BUILD_DIR)/integ_reference.spice
+	$(NETLISTS_OF) schematic -o $(BUILD_DIR)/integ_schematic.spice
+
+$(BUILD_DIR)/integ_loads.spice: $(STAMP) $(BENCH_CELLS) scripts/integ_netlists.py
+	$(NETLISTS_OF) loads -o $@
+
+$(BUILD_DIR)/integ_extracted.spice: $(LAYOUT_DIR)/integ_magic.spice scripts/integ_netlists.py
+	$(NETLISTS_OF) extracted --magic $< --wells $(LAYOUT_DIR)/integ_wells.txt -o $@
+
+# netgen on the kit's setup: Magic's extraction against the schematic without its isolated-well
+# boxes, which signoff's own LVS cannot read. Any mismatch, property errors included, fails.
+lvs: $(LAYOUT_DIR)/integ_lvs.ok
+
+$(LAYOUT_DIR)/integ_lvs.ok: $(LAYOUT_DIR)/integ_lvs.spice $(BUILD_DIR)/integ_reference.spice layout/lvs_setup.tcl
+	netgen -batch lvs "$(LAYOUT_DIR)/integ_lvs.spice integ" "$(BUILD_DIR)/integ_reference.spice integ" \
+		layout/lvs_setup.tcl $(LAYOUT_DIR)/integ_lvs.out > $(LAYOUT_DIR)/netgen.log 2>&1
+	@grep -q '^Final result: Circuits match uniquely\.$$' $(LAYOUT_DIR)/integ_lvs.out \
+		&& ! grep -q 'Property errors' $(LAYOUT_DIR)/integ_lvs.out \
+		|| { echo "integ: layout and schematic differ, see $(LAYOUT_DIR)/integ_lvs.out" >&2; exit 1; }
+	@echo "integ: layout matches the schematic"
+	@touch $@
+
+pex: lvs $(DRAWN)
+	signoff sim signoff/abalune.toml integ --corner tt
+
+picture: $(GDS)
+	klayout -zz -rd gds=$(GDS) -rd png=doc/integ_layout.png -r scripts/layout_png.py
+
+model-check datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -1,0 +1,78 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import integ_netlists
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "integ_netlists.py"
+PORTS = "VDD VSS IN OUT VREF ISS ISSN CODE4 CODE3 CODE2 CODE1 CODE0"
+
+MAGIC = """* NGSPICE file created from integ.ext - technology: ihp-sg13g2
+
+.subckt integ VDD VSS IN OUT VREF ISS ISSN CODE4 CODE0 CODE1 CODE2 CODE3
+X0 a_1# a_2# VSS rppd l=34.67u w=0.5u
+X1 OUT NX IN IN sg13_hv_nmos ad=0.6p pd=3.8u as=0.6p ps=3.8u w=3.5u l=1u
+C1 a_9# VSS 2.88f $ **FLOATING
+C2 a_9# OUT 0.88f
+C3 NX VSS 4.5f
+.ends
+"""
+
+XSCHEM = """** sch_path: cells/demo.sch
+**.subckt demo A Y VSS
+*.ipin A
+XM1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XD1 A Y VSS isolbox l=6u w=10u
+XC1 Y VSS cparasitic C=15f
+**.ends
+.end
+"""
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+
+
+def extract(tmp_path, wells):
+    (tmp_path / "magic.spice").write_text(MAGIC)
+    (tmp_path / "wells.txt").write_text(wells)
+    out = tmp_path / "extracted.spice"
+    result = run("extracted", "--magic", tmp_path / "magic.spice", "--wells", tmp_path / "wells.txt", "-o", out)
+    return result, out
+
+
+def test_extracted_adds_wells_and_keeps_the_schematic_port_order(tmp_path):
+    result, out = extract(tmp_path, "OUT 10.63 9.01\nNX 10.63 9.01\n")
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert f".subckt integ {PORTS}\n" in text
+    lines = text.splitlines()
+    boxes = [line for line in lines if "isolbox" in line]
+    assert boxes == ["XDW1 OUT VDD VSS isolbox w=10.63u l=9.01u", "XDW2 NX VDD VSS isolbox w=10.63u l=9.01u"]
+    assert lines.index(boxes[-1]) + 1 == lines.index(".ends")
+
+
+def test_extracted_drops_capacitors_of_floating_resistor_bodies(tmp_path):
+    result, out = extract(tmp_path, "OUT 10.63 9.01\n")
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "a_9#" not in text
+    assert "C3 NX VSS 4.5f" in text
+
+
+@pytest.mark.parametrize("wells", ["", "NOWHERE 10 9\n"])
+def test_extracted_fails_without_a_net_for_each_well(tmp_path, wells):
+    result, out = extract(tmp_path, wells)
+    assert result.returncode != 0
+    assert not out.exists()
+
+
+def test_leaf_makes_the_subcircuit_live(tmp_path):
+    path = tmp_path / "demo.spice"
+    path.write_text(XSCHEM)
+    lines = integ_netlists.leaf(path)
+    assert lines[0] == ".subckt demo A Y VSS" and lines[-1] == ".ends"
+    assert [line.split()[0] for line in lines[1:-1]] == ["XM1", "XD1", "XC1"]
