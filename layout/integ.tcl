@@ -303,6 +303,8 @@ proc conveyor {name kind} {
         via $x $rail 1 4
         wire m4 $x $y_tc $x $rail
     }
+    set at(x_y) [expr {$x1 + 1.0}]
+    set at(y_tc) $y_tc
     set at(x_x) [expr {$x2 + 1.0}]
     set at(nets) [list G3 $x_g3 [expr {$y_g3 - 1.0}] G1 $x_g1 [expr {$y_g1 + 1.0}] \
         D2 $x_d2 [expr {$y_d2 - 0.8}] D4 $x_d4 [expr {$y_d4 + 0.8}]]
@@ -603,7 +605,7 @@ wire m1 0.5 1.0 [expr {$x_p1 + $at(vss_end)}] 1.0 0.6
 wire m1 0.5 $at(vdd) [expr {$x_p1 + $at(vdd_end)}] $at(vdd) 0.6
 
 # NX from negres X down to the switch drains
-wire m4 $at(x_x) 2.0 $at(x_x) 15.0
+wire m4 $at(x_x) 2.0 $at(x_x) $at(y_tc)
 via $at(x_x) 2.0 3 4
 wire m3 $at(x_x) 2.0 [expr {$x_bank - 1.0}] 2.0
 
@@ -611,11 +613,11 @@ wire m3 $at(x_x) 2.0 [expr {$x_bank - 1.0}] 2.0
 set y_out [expr {$at(vdd) + 3.0}]
 set y_vref [expr {$at(vdd) + 4.5}]
 set x_via [expr {$x_cap - 1.5}]
-foreach {x y} [list 5.0 $at(loop_rail) $at(zx_neg) $at(z_neg) [expr {$x_p1 + $at(zx_p1)}] $at(z_p1)] {
+foreach {x y} [list $at(x_y) $at(loop_rail) $at(zx_neg) $at(z_neg) [expr {$x_p1 + $at(zx_p1)}] $at(z_p1)] {
     wire m4 $x $y $x $y_out
     via $x $y_out 4 5
 }
-wire m5 5.0 $y_out $x_via $y_out
+wire m5 $at(x_y) $y_out $x_via $y_out
 rect m5 [expr {$x_via - 0.5}] [expr {$y_out - 0.5}] [expr {$x_via + 0.5}] [expr {$y_out + 0.5}]
 rect via5 [expr {$x_via - 0.31}] [expr {$y_out - 0.31}] [expr {$x_via + 0.31}] [expr {$y_out + 0.31}]
 wire m6 $x_via $y_out [expr {$x_cap + 3.0}] $y_out 2.0
@@ -628,7 +630,7 @@ foreach {x y} [list [expr {$x_p1 + $at(x_x)}] $at(loop_rail) [expr {$x_bank + $b
 wire m5 [expr {$x_bank + $bank_ref_x}] $y_vref [expr {$x_p1 + $at(vref)}] $y_vref
 
 # IN: P1 Y to the top edge
-set x_in [expr {$x_p1 + 5.0}]
+set x_in [expr {$x_p1 + $at(x_y)}]
 wire m4 $x_in $at(loop_rail) $x_in [expr {$y_vref + 1.5}]
 
 # RS: MT drains to the MIM's bottom plate
@@ -651,9 +653,9 @@ proc pin {name layer x y} {
 pin VDD m1 2.0 $at(vdd)
 pin VSS m1 2.0 1.0
 pin IN m4 $x_in [expr {$y_vref + 1.3}]
-pin OUT m5 6.0 $y_out
-pin VREF m5 [expr {$x_p1 + 20.0}] $y_vref
-pin ISS m3 [expr {$x_p1 + 64.0}] $at(iss)
+pin OUT m5 [expr {$at(x_y) + 1.0}] $y_out
+pin VREF m5 [expr {$x_p1 + $at(x_x) + 1.0}] $y_vref
+pin ISS m3 [expr {$x_p1 + $at(iss_end) + 1.0}] $at(iss)
 pin ISSN m3 $at(iss_end) $at(iss)
 foreach k {4 3 2 1 0} { pin CODE$k m4 [expr {$x_bank + [dict get $codes $k]}] 0.2 }
 box values [um [expr {$at(x_x) - 0.1}]] 5um [um [expr {$at(x_x) + 0.1}]] 5.2um
