@@ -46,8 +46,8 @@ from the 1:2 ratio of ZB to ZA, and the centre gain is 2. Rx falls as I_SS rises
 From the whole `signoff run -j 8 signoff/abalune.toml` that `.ci/run` made in a fresh clone
 of commit 1dd2dc5 ("Pending figures, junction areas in the README"), which ended SIGNOFF
 OPEN. Every figure is from the schematic
-(xschem leaf cells, SPICE levels above them, estimated wire loads); nothing is drawn yet, so
-the rows that name the extracted core stand on the schematic.
+(xschem leaf cells, SPICE levels above them, estimated wire loads). Nothing was drawn at that
+commit, so the rows that name the extracted core stood on the schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -74,6 +74,43 @@ ff_hot against 40 MHz (missed), q_tight 2.22 at ff_hot against 2.2 (missed).
 `signoff/pending` lists what is open. `doc/tune.png` and `doc/burst.png` show the tuning
 curves and the burst of `make typ`, drawn by `scripts/plot_curves.py` from that run.
 
+## Drawn core
+
+The integrating core integ (P1, negres, the BP R0 bank, rzero and the MIM) is drawn by
+`layout/integ.tcl` with the kit's Magic generators and straight wires, and is 23,000 um2.
+From the left are negres, the R0 bank, P1 with rzero in its free corner, and the MIM as one
+63.1 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
+NMOS output mirror, the loop PMOS M3 and M4 beside the PMOS output mirror, and its PMOS bias
+row. M1 and M2 each sit in their own isolated p-well with its body on its source, and M3 and
+M4 each in an n-well on their source. The bias mirrors and the 1:1 output mirrors are pair
+units interleaved in common centroid, with a dummy at each end of a row. The negres 8:1
+mirrors are unit fingers with the output unit alone in the middle. Each R0 bit is a series
+string of one rppd strip (0.5 um x 34.67 um, 64 strips in bit 0), side by side with a dummy
+strip at each end. Device sizes are variables at the top of the script.
+
+![integ layout](doc/integ_layout.png)
+
+The layout passes the kit's KLayout DRC deck that signoff runs, latch-up and wide-metal rules
+included. signoff's own LVS cannot read the kit's isolbox, so `make lvs` matches Magic's
+extraction against the schematic with netgen on the kit's setup. `make pex` writes the
+extracted netlist that the integ rows simulate, which holds Magic's wiring capacitance and
+one isolbox for each drawn well.
+
+The integ bench at typical on the extracted core, with the schematic's figures in
+parentheses, from `make pex` and `signoff sim signoff/abalune.toml integ --corner tt
+--schematic` at commit 78d5b41:
+
+| Code | G0 (dB) | fu (MHz) | Phase error (deg) | 5 deg band (MHz) |
+|---|---|---|---|---|
+| 2 | 38.4 (38.6) | 2.38 (2.36) | 1.71 (1.16) | 0.33 to 5.3 (0.32 to 6.8) |
+| 8 | 37.9 (38.3) | 4.83 (4.81) | 1.76 (1.25) | 0.67 to 10.6 (0.65 to 13.3) |
+| 18 | 37.2 (37.6) | 7.43 (7.44) | 1.81 (1.31) | 1.04 to 16.0 (1.01 to 20.0) |
+
+The drawn core adds about 0.5 deg of lag at every code, mostly from about 65 fF of wiring on
+P1's G1, G3, D2 and D4 (about 0.009 deg per fF at code 8). In the whole run of `make test` at
+the same commit, the extracted core misses integ_phase at the fast corners, with 2.58 deg at
+ff_hot code 18 against 2.01 deg on the schematic, both with the first cut of rzero.
+
 ## Use
 
 Two commands do all the set-up and checking:
@@ -83,14 +120,16 @@ make typ     # code 8 at typical: transducer burst, AC and power; prints vout_pp
 make test    # netlists from xschem, pytest, then signoff run on each configuration in signoff/
 ```
 
-`make bode BLOCK=integ CORNER=ss TEMP=0` prints G0, the unity-gain frequency, the phase
+`make layout` draws integ into `build/layout/integ.gds`, `make lvs` checks it against the
+schematic, and `make pex` extracts it and prints the integ bench at typical on the extracted
+netlist. `make bode BLOCK=integ CORNER=ss TEMP=0` prints G0, the unity-gain frequency, the phase
 there and the band within 5 deg of -90 for codes 2, 8 and 18. `make netlist` builds the
 leaf netlists into `build/` from the schematics, which `cells/schematic.py` writes from
 the device tables in `cells/*.py`. The kit's MOS models compute junction areas and
 perimeters from w and ng when a netlist gives none, so the schematics carry none.
 
 The project needs the sign-off tool `signoff`, which is installed on the machine with the
-IHP SG13G2 kit, xschem and ngspice. Its last line is the verdict, and only SIGNOFF PASS is
+IHP SG13G2 kit, xschem, ngspice, Magic, netgen and KLayout. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## CI
