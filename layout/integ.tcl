@@ -1,5 +1,5 @@
 # Compensated integrator core integ: P1, negres, the R0 bank, rzero and the MIM, drawn flat.
-# Run in build/layout with the kit's magicrc; writes integ.mag, integ.gds and integ_wells.txt there.
+# Run in build/layout with the kit's magicrc. It writes integ.mag, integ.gds and integ_wells.txt.
 
 # SIZES (um, from the leaf netlists)
 set bias_n_w 38;   set bias_n_l 4;   set bias_n_ng 4     ;# M11-M13
