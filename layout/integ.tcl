@@ -11,10 +11,10 @@ set out_n_w 7;     set out_n_l 1                         ;# P1 M7, M8
 set neg_p_w 2.5;   set neg_n_w 0.875                     ;# negres unit fingers of M5-M8, l as P1
 set neg_ratio 8
 set switch_l 0.45                                        ;# R0 switch k is 2^k um wide
-set r_unit_l 2218.6; set r_w 0.5                         ;# R0 bit 0 length; bit k is R_unit/2^k
+set r_unit_l 2551;   set r_w 0.5                         ;# R0 bit 0 length; bit k is R_unit/2^k
 set r_strips 64                                          ;# unit strips in bit 0
-set mt_w 200;      set mt_l 0.5;     set mt_ng 20        ;# rzero MT
-set md_w 3;        set md_l 2                            ;# rzero MD
+set mt_w 180;      set mt_l 0.45;    set mt_ng 18        ;# rzero MT
+set md_w 10.5;     set md_l 2                            ;# rzero MD
 set mb_w 9.5;      set mb_l 4                            ;# rzero MB
 set cap_side 63.1
 
@@ -540,7 +540,7 @@ proc rzero {} {
     set w [per $mt_w $mt_ng]; set nf [expr {$mt_ng + 2}]
     set x0 [expr {$at(x_free) + 1.0}]
     set y0 [expr {$at(iss) + 2.5}]
-    set rail [expr {$y0 + $w + 0.9}]
+    set rail [expr {$y0 + max($w, $md_w) + 0.9}]
     fingers mt pmos $x0 $y0 $w $mt_l $nf
     set xd [expr {$x0 + [span $nf $mt_l] + 1.4}]
     set xe [expr {$xd + [span 1 $md_l]}]
@@ -600,9 +600,13 @@ foreach {cell x} [list neg $x_neg bank $x_bank p1 $x_p1 rzero $x_p1 cap $x_cap] 
 }
 
 # TOP-LEVEL WIRES
-# supplies along the bottom and top edges
+# supplies: VSS along the bottom edge, VDD over the R0 bank on Metal5
 wire m1 0.5 1.0 [expr {$x_p1 + $at(vss_end)}] 1.0 0.6
-wire m1 0.5 $at(vdd) [expr {$x_p1 + $at(vdd_end)}] $at(vdd) 0.6
+set x1 [expr {$at(vdd_end) - 1.0}]
+set x2 [expr {$x_p1 + 2.0}]
+via $x1 $at(vdd) 1 5
+via $x2 $at(vdd) 1 5
+wire m5 $x1 $at(vdd) $x2 $at(vdd) 0.6
 
 # NX from negres X down to the switch drains
 wire m4 $at(x_x) 2.0 $at(x_x) $at(y_tc)
