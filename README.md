@@ -76,16 +76,16 @@ curves and the burst of `make typ`, drawn by `scripts/plot_curves.py` from that 
 
 ## Drawn core
 
-The integrating core integ (P1, negres, the BP R0 bank, rzero and the MIM) is drawn by
+The integrating core integ (P1, negres, the BP R0 bank, rzero_bp and the MIM) is drawn by
 `layout/integ.tcl` with the kit's Magic generators and straight wires, and is 23,000 um2.
-From the left are negres, the R0 bank, P1 with rzero in its free corner, and the MIM as one
-63.1 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
+From the left are negres, the R0 bank, P1 with rzero_bp in its free corner, and the MIM as
+one 63.1 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
 NMOS output mirror, the loop PMOS M3 and M4 beside the PMOS output mirror, and its PMOS bias
 row. M1 and M2 each sit in their own isolated p-well with its body on its source, and M3 and
 M4 each in an n-well on their source. The bias mirrors and the 1:1 output mirrors are pair
 units interleaved in common centroid, with a dummy at each end of a row. The negres 8:1
 mirrors are unit fingers with the output unit alone in the middle. Each R0 bit is a series
-string of one rppd strip (0.5 um x 34.67 um, 64 strips in bit 0), side by side with a dummy
+string of one rppd strip (0.5 um x 39.86 um, 64 strips in bit 0), side by side with a dummy
 strip at each end. Device sizes are variables at the top of the script.
 
 ![integ layout](doc/integ_layout.png)
@@ -98,18 +98,19 @@ one isolbox for each drawn well.
 
 The integ bench at typical on the extracted core, with the schematic's figures in
 parentheses, from `make pex` and `signoff sim signoff/abalune.toml integ --corner tt
---schematic` at commit 78d5b41:
+--schematic` at commit b9fab61:
 
 | Code | G0 (dB) | fu (MHz) | Phase error (deg) | 5 deg band (MHz) |
 |---|---|---|---|---|
-| 2 | 38.4 (38.6) | 2.38 (2.36) | 1.71 (1.16) | 0.33 to 5.3 (0.32 to 6.8) |
-| 8 | 37.9 (38.3) | 4.83 (4.81) | 1.76 (1.25) | 0.67 to 10.6 (0.65 to 13.3) |
-| 18 | 37.2 (37.6) | 7.43 (7.44) | 1.81 (1.31) | 1.04 to 16.0 (1.01 to 20.0) |
+| 2 | 38.2 (38.4) | 2.38 (2.36) | 0.57 (0.03) | 0.35 to 10.4 (0.34 to 17.3) |
+| 8 | 37.6 (37.9) | 4.83 (4.81) | 0.51 (0.00) | 0.72 to 21.7 (0.71 to 35.3) |
+| 18 | 36.9 (37.2) | 7.44 (7.45) | 0.53 (0.02) | 1.14 to 33.0 (1.11 to 53.1) |
 
 The drawn core adds about 0.5 deg of lag at every code, mostly from about 65 fF of wiring on
-P1's G1, G3, D2 and D4 (about 0.009 deg per fF at code 8). In the whole run of `make test` at
-the same commit, the extracted core misses integ_phase at the fast corners, with 2.58 deg at
-ff_hot code 18 against 2.01 deg on the schematic, both with the first cut of rzero.
+P1's G1, G3, D2 and D4 (about 0.009 deg per fF at code 8). rzero_bp was set for a little
+lead before wiring. In the whole `make test` run at the same commit, which ended SIGNOFF OPEN,
+the extracted core keeps integ_phase within 1.38 deg (ff_hot, code 18) and integ_g0 above
+35.3 dB (ss_cold, code 18) at every corner.
 
 ## Use
 
