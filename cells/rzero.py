@@ -20,6 +20,6 @@ def zero(name, width, fingers, reason):
 
 
 CELLS = [
-    zero("rzero_bp", 180, 18, "triode, Vds of a few mV; r_s about 0.035 Rx, set for a little lead before wiring"),
+    zero("rzero_bp", 152, 16, "triode, Vds of a few mV; r_s about 0.04 Rx, set so that the drawn core with its wiring sits near -90 deg"),
     zero("rzero_lp", 120, 12, "triode; N has two mirror poles in cascade, so its r_s is about twice that of integ"),
 ]

@@ -13,7 +13,7 @@ set neg_ratio 8
 set switch_l 0.45                                        ;# R0 switch k is 2^k um wide
 set r_unit_l 2551;   set r_w 0.5                         ;# R0 bit 0 length; bit k is R_unit/2^k
 set r_strips 64                                          ;# unit strips in bit 0
-set mt_w 180;      set mt_l 0.45;    set mt_ng 18        ;# rzero MT
+set mt_w 152;      set mt_l 0.45;    set mt_ng 16        ;# rzero MT, an even finger count
 set md_w 10.5;     set md_l 2                            ;# rzero MD
 set mb_w 9.5;      set mb_l 4                            ;# rzero MB
 set cap_side 63.1
@@ -537,6 +537,8 @@ proc rzero {} {
     load rzero
     box values 0 0 0 0
 
+    # an odd count would leave a dummy on RS
+    if {$mt_ng % 2} { error "rzero: mt_ng must be even" }
     set w [per $mt_w $mt_ng]; set nf [expr {$mt_ng + 2}]
     set x0 [expr {$at(x_free) + 1.0}]
     set y0 [expr {$at(iss) + 2.5}]

@@ -32,6 +32,51 @@ def schematic(build, drop):
     return "\n".join(line for line in lines if not kinds.match(line)) + "\n"
 
 
+MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos) (.*)$")
+SIZE = re.compile(r"(\w+)=([0-9.]+)([pum]?)")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "p": 1e-12}
+
+
+def merged(lines):
+    """Magic writes every finger as a device of its own. Fingers in parallel (same nets, either
+    way round, same model and length) become one device with ng fingers, as in the schematic,
+    which cuts the simulation time by about three."""
+    groups = {}
+    order = []
+    for line in lines:
+        match = MOS.match(line)
+        if not match:
+            order.append(line)
+            continue
+        _, drain, gate, source, body, model, rest = match.groups()
+        sizes = {key: float(value) * SCALE[unit] for key, value, unit in SIZE.findall(rest)}
+        if set(sizes) != {"ad", "pd", "as", "ps", "w", "l"}:
+            sys.exit(f"extracted device with unexpected sizes: {line}")
+        ends = tuple(sorted((drain, source)))
+        if ends[0] != drain:
+            # a finger drawn the other way round keeps its junctions on their own nets
+            sizes["ad"], sizes["as"], sizes["pd"], sizes["ps"] = sizes["as"], sizes["ad"], sizes["ps"], sizes["pd"]
+        key = (ends, gate, body, model, round(sizes["l"] * 1e9))
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(sizes)
+
+    result = []
+    for index, item in enumerate(order):
+        if isinstance(item, str):
+            result.append(item)
+            continue
+        (drain, source), gate, body, model, _ = item
+        fingers = groups[item]
+        total = {key: sum(sizes[key] for sizes in fingers) for key in ("ad", "pd", "as", "ps", "w")}
+        length = fingers[0]["l"]
+        result.append(f"XM{index} {drain} {gate} {source} {body} {model} w={total['w'] * 1e6:.6g}u "
+                      f"l={length * 1e6:.6g}u ng={len(fingers)} ad={total['ad'] * 1e12:.6g}p "
+                      f"as={total['as'] * 1e12:.6g}p pd={total['pd'] * 1e6:.6g}u ps={total['ps'] * 1e6:.6g}u")
+    return result
+
+
 def extracted(magic, wells):
     # Magic gives each resistor body a node that only capacitors reach, which makes the
     # operating point singular. The rppd model holds that capacitance already, so capacitors
@@ -39,8 +84,8 @@ def extracted(magic, wells):
     lines = magic.read_text().split("\n")
     floating = {field for line in lines if line.startswith("C") and "**FLOATING" in line
                 for field in line.split()[1:3] if field != "VSS"}
-    text = "\n".join(line for line in lines
-                     if not (line.startswith("C") and floating & set(line.split()[1:3])))
+    text = "\n".join(merged([line for line in lines
+                              if not (line.startswith("C") and floating & set(line.split()[1:3]))]))
     # one isolbox a drawn well, nodes in the schematic's order: isosub, nwell, substrate
     rows = [line.split() for line in wells.read_text().splitlines() if line.strip()]
     if not rows:
