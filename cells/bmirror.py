@@ -23,20 +23,23 @@ for bit in range(5):
          f"bit {bit} switch in series with its leg"),
     ]
 
+def offset_leg(leg, node, width, switch, bits, reason):
+    rows = [(leg, "nmos", f"D={node} G=IREF S=VSS B=VSS", f"w={width}u l=16u ng=1", reason)]
+    for bit in bits:
+        rows.append((f"{switch}{bit}", "nmos", f"D=SUM G=CODE{bit} S={node} B=VSS", "w=1u l=0.45u ng=1",
+                     f"bit {bit} enables {leg}"))
+    return rows
+
+
 # Offset legs straighten the code map, because moderate inversion alone leaves code 2 about
 # 10% under 2.5 MHz. A half unit is on for every code but 0 (five parallel switches make the
 # OR) and 0.3 unit more from code 2 up. Code 1 keeps the smaller offset, so the bottom of the
 # range stays under 2.5 MHz at the fast cold corner with mismatch.
-devices.append(("MLH", "nmos", "D=LH G=IREF S=VSS B=VSS", "w=4u l=16u ng=1",
-                "half a unit finger: 0.5 uA added to I_SS whenever the filter is on"))
-for bit in range(5):
-    devices.append((f"MH{bit}", "nmos", f"D=SUM G=CODE{bit} S=LH B=VSS", "w=1u l=0.45u ng=1",
-                    f"bit {bit} enables the half-unit leg"))
-devices.append(("MLT", "nmos", "D=LT G=IREF S=VSS B=VSS", "w=2.4u l=16u ng=1",
-                "0.3 of a unit finger: 0.3 uA more from code 2 up"))
-for bit in range(1, 5):
-    devices.append((f"MT{bit}", "nmos", f"D=SUM G=CODE{bit} S=LT B=VSS", "w=1u l=0.45u ng=1",
-                    f"bit {bit} enables the 0.3-unit leg"))
+
+devices += offset_leg("MLH", "LH", 4, "MH", range(5),
+                      "half a unit finger: 0.5 uA added to I_SS whenever the filter is on")
+devices += offset_leg("MLT", "LT", 2.4, "MT", range(1, 5),
+                      "0.3 of a unit finger: 0.3 uA more from code 2 up")
 
 devices += [
     ("MPD", "pmos", "D=SUM G=SUM S=VDD B=VDD", "w=52u l=8u ng=4",

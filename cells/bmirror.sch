@@ -19,24 +19,24 @@ T {bit 4 leg, 16 unit fingers: 16 uA} 1046 440 0 0 0.25 0.25 {layer=4}
 T {bit 4 switch in series with its leg} 1375 440 0 0 0.25 0.25 {layer=4}
 T {half a unit finger: 0.5 uA added to I_SS whenever
 the filter is on} 1706 440 0 0 0.25 0.25 {layer=4}
-T {bit 0 enables the half-unit leg} 2135 440 0 0 0.25 0.25 {layer=4}
-T {bit 1 enables the half-unit leg} 2435 440 0 0 0.25 0.25 {layer=4}
-T {bit 2 enables the half-unit leg} 415 720 0 0 0.25 0.25 {layer=4}
-T {bit 3 enables the half-unit leg} 715 720 0 0 0.25 0.25 {layer=4}
-T {bit 4 enables the half-unit leg} 1015 720 0 0 0.25 0.25 {layer=4}
-T {0.3 of a unit finger: 0.3 uA more from code 2 up} 1326 720 0 0 0.25 0.25 {layer=4}
-T {bit 1 enables the 0.3-unit leg} 1755 720 0 0 0.25 0.25 {layer=4}
-T {bit 2 enables the 0.3-unit leg} 2055 720 0 0 0.25 0.25 {layer=4}
-T {bit 3 enables the 0.3-unit leg} 2355 720 0 0 0.25 0.25 {layer=4}
-T {bit 4 enables the 0.3-unit leg} 415 1000 0 0 0.25 0.25 {layer=4}
+T {bit 0 enables MLH} 2135 440 0 0 0.25 0.25 {layer=4}
+T {bit 1 enables MLH} 2415 440 0 0 0.25 0.25 {layer=4}
+T {bit 2 enables MLH} 415 720 0 0 0.25 0.25 {layer=4}
+T {bit 3 enables MLH} 695 720 0 0 0.25 0.25 {layer=4}
+T {bit 4 enables MLH} 975 720 0 0 0.25 0.25 {layer=4}
+T {0.3 of a unit finger: 0.3 uA more from code 2 up} 1266 720 0 0 0.25 0.25 {layer=4}
+T {bit 1 enables MLT} 1695 720 0 0 0.25 0.25 {layer=4}
+T {bit 2 enables MLT} 1975 720 0 0 0.25 0.25 {layer=4}
+T {bit 3 enables MLT} 2255 720 0 0 0.25 0.25 {layer=4}
+T {bit 4 enables MLT} 415 1000 0 0 0.25 0.25 {layer=4}
 T {sum diode, 1 to 31 uA; long, so Vov is about 0.3 V
-at code 8 and the copies match} 717 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 1, equal to MPD} 1157 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 2, equal to MPD} 1417 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 3, equal to MPD} 1677 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 4, equal to MPD} 1937 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 5, equal to MPD} 2197 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy for the DC sinks} 2457 1000 0 0 0.25 0.25 {layer=4}
+at code 8 and the copies match} 697 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 1, equal to MPD} 1137 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 2, equal to MPD} 1397 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 3, equal to MPD} 1657 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 4, equal to MPD} 1917 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy 5, equal to MPD} 2177 1000 0 0 0.25 0.25 {layer=4}
+T {I_SS copy for the DC sinks} 2437 1000 0 0 0.25 0.25 {layer=4}
 T {sink diode, as M11 of the conveyors} 408 1300 0 0 0.25 0.25 {layer=4}
 T {takes P1's Y offset (about 8% of I_SS, out of Y)
 at VIN} 748 1300 0 0 0.25 0.25 {layer=4}
@@ -127,86 +127,86 @@ C {devices/lab_pin.sym} 2240 330 1 0 {name=l49 lab=SUM}
 C {devices/lab_pin.sym} 2200 360 0 0 {name=l50 lab=CODE0}
 C {devices/lab_pin.sym} 2240 390 3 0 {name=l51 lab=LH}
 C {devices/lab_wire.sym} 2240 360 3 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 360 0 0 {name=MH1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2540 330 1 0 {name=l53 lab=SUM}
-C {devices/lab_pin.sym} 2500 360 0 0 {name=l54 lab=CODE1}
-C {devices/lab_pin.sym} 2540 390 3 0 {name=l55 lab=LH}
-C {devices/lab_wire.sym} 2540 360 3 1 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 360 0 0 {name=MH1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 330 1 0 {name=l53 lab=SUM}
+C {devices/lab_pin.sym} 2480 360 0 0 {name=l54 lab=CODE1}
+C {devices/lab_pin.sym} 2520 390 3 0 {name=l55 lab=LH}
+C {devices/lab_wire.sym} 2520 360 3 1 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 640 0 0 {name=MH2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 610 1 0 {name=l57 lab=SUM}
 C {devices/lab_pin.sym} 480 640 0 0 {name=l58 lab=CODE2}
 C {devices/lab_pin.sym} 520 670 3 0 {name=l59 lab=LH}
 C {devices/lab_wire.sym} 520 640 3 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 640 0 0 {name=MH3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 610 1 0 {name=l61 lab=SUM}
-C {devices/lab_pin.sym} 780 640 0 0 {name=l62 lab=CODE3}
-C {devices/lab_pin.sym} 820 670 3 0 {name=l63 lab=LH}
-C {devices/lab_wire.sym} 820 640 3 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 640 0 0 {name=MH4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 610 1 0 {name=l65 lab=SUM}
-C {devices/lab_pin.sym} 1080 640 0 0 {name=l66 lab=CODE4}
-C {devices/lab_pin.sym} 1120 670 3 0 {name=l67 lab=LH}
-C {devices/lab_wire.sym} 1120 640 3 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 640 0 0 {name=MLT w=2.4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 610 1 0 {name=l69 lab=LT}
-C {devices/lab_pin.sym} 1380 640 0 0 {name=l70 lab=IREF}
-C {devices/lab_pin.sym} 1420 670 3 0 {name=l71 lab=VSS}
-C {devices/lab_wire.sym} 1420 640 3 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 640 0 0 {name=MT1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1860 610 1 0 {name=l73 lab=SUM}
-C {devices/lab_pin.sym} 1820 640 0 0 {name=l74 lab=CODE1}
-C {devices/lab_pin.sym} 1860 670 3 0 {name=l75 lab=LT}
-C {devices/lab_wire.sym} 1860 640 3 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2140 640 0 0 {name=MT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2160 610 1 0 {name=l77 lab=SUM}
-C {devices/lab_pin.sym} 2120 640 0 0 {name=l78 lab=CODE2}
-C {devices/lab_pin.sym} 2160 670 3 0 {name=l79 lab=LT}
-C {devices/lab_wire.sym} 2160 640 3 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2440 640 0 0 {name=MT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2460 610 1 0 {name=l81 lab=SUM}
-C {devices/lab_pin.sym} 2420 640 0 0 {name=l82 lab=CODE3}
-C {devices/lab_pin.sym} 2460 670 3 0 {name=l83 lab=LT}
-C {devices/lab_wire.sym} 2460 640 3 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 640 0 0 {name=MH3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 610 1 0 {name=l61 lab=SUM}
+C {devices/lab_pin.sym} 760 640 0 0 {name=l62 lab=CODE3}
+C {devices/lab_pin.sym} 800 670 3 0 {name=l63 lab=LH}
+C {devices/lab_wire.sym} 800 640 3 1 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 640 0 0 {name=MH4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 610 1 0 {name=l65 lab=SUM}
+C {devices/lab_pin.sym} 1040 640 0 0 {name=l66 lab=CODE4}
+C {devices/lab_pin.sym} 1080 670 3 0 {name=l67 lab=LH}
+C {devices/lab_wire.sym} 1080 640 3 1 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 640 0 0 {name=MLT w=2.4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 610 1 0 {name=l69 lab=LT}
+C {devices/lab_pin.sym} 1320 640 0 0 {name=l70 lab=IREF}
+C {devices/lab_pin.sym} 1360 670 3 0 {name=l71 lab=VSS}
+C {devices/lab_wire.sym} 1360 640 3 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 640 0 0 {name=MT1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1800 610 1 0 {name=l73 lab=SUM}
+C {devices/lab_pin.sym} 1760 640 0 0 {name=l74 lab=CODE1}
+C {devices/lab_pin.sym} 1800 670 3 0 {name=l75 lab=LT}
+C {devices/lab_wire.sym} 1800 640 3 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 640 0 0 {name=MT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 610 1 0 {name=l77 lab=SUM}
+C {devices/lab_pin.sym} 2040 640 0 0 {name=l78 lab=CODE2}
+C {devices/lab_pin.sym} 2080 670 3 0 {name=l79 lab=LT}
+C {devices/lab_wire.sym} 2080 640 3 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 640 0 0 {name=MT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2360 610 1 0 {name=l81 lab=SUM}
+C {devices/lab_pin.sym} 2320 640 0 0 {name=l82 lab=CODE3}
+C {devices/lab_pin.sym} 2360 670 3 0 {name=l83 lab=LT}
+C {devices/lab_wire.sym} 2360 640 3 1 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=MT4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 870 1 0 {name=l85 lab=SUM}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l86 lab=CODE4}
 C {devices/lab_pin.sym} 520 930 3 0 {name=l87 lab=LT}
 C {devices/lab_wire.sym} 520 900 3 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 900 0 0 {name=MPD w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 930 3 0 {name=l89 lab=SUM}
-C {devices/lab_pin.sym} 760 900 0 0 {name=l90 lab=SUM}
-C {devices/lab_pin.sym} 800 870 1 0 {name=l91 lab=VDD}
-C {devices/lab_wire.sym} 800 900 3 1 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 900 0 0 {name=MO1 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1240 930 3 0 {name=l93 lab=ISS1}
-C {devices/lab_pin.sym} 1200 900 0 0 {name=l94 lab=SUM}
-C {devices/lab_pin.sym} 1240 870 1 0 {name=l95 lab=VDD}
-C {devices/lab_wire.sym} 1240 900 3 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 900 0 0 {name=MO2 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 930 3 0 {name=l97 lab=ISS2}
-C {devices/lab_pin.sym} 1460 900 0 0 {name=l98 lab=SUM}
-C {devices/lab_pin.sym} 1500 870 1 0 {name=l99 lab=VDD}
-C {devices/lab_wire.sym} 1500 900 3 1 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1740 900 0 0 {name=MO3 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1760 930 3 0 {name=l101 lab=ISS3}
-C {devices/lab_pin.sym} 1720 900 0 0 {name=l102 lab=SUM}
-C {devices/lab_pin.sym} 1760 870 1 0 {name=l103 lab=VDD}
-C {devices/lab_wire.sym} 1760 900 3 1 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MO4 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 930 3 0 {name=l105 lab=ISS4}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l106 lab=SUM}
-C {devices/lab_pin.sym} 2020 870 1 0 {name=l107 lab=VDD}
-C {devices/lab_wire.sym} 2020 900 3 1 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 900 0 0 {name=MO5 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2280 930 3 0 {name=l109 lab=ISS5}
-C {devices/lab_pin.sym} 2240 900 0 0 {name=l110 lab=SUM}
-C {devices/lab_pin.sym} 2280 870 1 0 {name=l111 lab=VDD}
-C {devices/lab_wire.sym} 2280 900 3 1 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 900 0 0 {name=MO6 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2540 930 3 0 {name=l113 lab=SD}
-C {devices/lab_pin.sym} 2500 900 0 0 {name=l114 lab=SUM}
-C {devices/lab_pin.sym} 2540 870 1 0 {name=l115 lab=VDD}
-C {devices/lab_wire.sym} 2540 900 3 1 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 900 0 0 {name=MPD w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 930 3 0 {name=l89 lab=SUM}
+C {devices/lab_pin.sym} 740 900 0 0 {name=l90 lab=SUM}
+C {devices/lab_pin.sym} 780 870 1 0 {name=l91 lab=VDD}
+C {devices/lab_wire.sym} 780 900 3 1 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MO1 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 930 3 0 {name=l93 lab=ISS1}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l94 lab=SUM}
+C {devices/lab_pin.sym} 1220 870 1 0 {name=l95 lab=VDD}
+C {devices/lab_wire.sym} 1220 900 3 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 900 0 0 {name=MO2 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 930 3 0 {name=l97 lab=ISS2}
+C {devices/lab_pin.sym} 1440 900 0 0 {name=l98 lab=SUM}
+C {devices/lab_pin.sym} 1480 870 1 0 {name=l99 lab=VDD}
+C {devices/lab_wire.sym} 1480 900 3 1 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 900 0 0 {name=MO3 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1740 930 3 0 {name=l101 lab=ISS3}
+C {devices/lab_pin.sym} 1700 900 0 0 {name=l102 lab=SUM}
+C {devices/lab_pin.sym} 1740 870 1 0 {name=l103 lab=VDD}
+C {devices/lab_wire.sym} 1740 900 3 1 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 900 0 0 {name=MO4 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 930 3 0 {name=l105 lab=ISS4}
+C {devices/lab_pin.sym} 1960 900 0 0 {name=l106 lab=SUM}
+C {devices/lab_pin.sym} 2000 870 1 0 {name=l107 lab=VDD}
+C {devices/lab_wire.sym} 2000 900 3 1 {name=l108 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 900 0 0 {name=MO5 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2260 930 3 0 {name=l109 lab=ISS5}
+C {devices/lab_pin.sym} 2220 900 0 0 {name=l110 lab=SUM}
+C {devices/lab_pin.sym} 2260 870 1 0 {name=l111 lab=VDD}
+C {devices/lab_wire.sym} 2260 900 3 1 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 900 0 0 {name=MO6 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 930 3 0 {name=l113 lab=SD}
+C {devices/lab_pin.sym} 2480 900 0 0 {name=l114 lab=SUM}
+C {devices/lab_pin.sym} 2520 870 1 0 {name=l115 lab=VDD}
+C {devices/lab_wire.sym} 2520 900 3 1 {name=l116 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 1220 0 0 {name=MSD w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 1190 1 0 {name=l117 lab=SD}
 C {devices/lab_pin.sym} 440 1220 0 0 {name=l118 lab=SD}

@@ -8,14 +8,16 @@ sg13_hv MOS only, from one 3.0-3.6 V supply over 0 to 85 C.
 Its integrator is the compensated translinear CCCII+ of "On the Frequency Compensation of
 Some Electronic Functions Using Translinear Conveyors" (Fabre, Zouaou-Abouda), carried to a
 single supply. A negative-resistance conveyor with a 1/8 Z output and a code-switched rppd
-R0 bank cancels most of the Z-node conductance at every code, and r_s in series with C puts
-a zero on the output-mirror pole. `doc/changes.rst` lists every change from the original.
+R0 bank cancels most of the Z-node conductance at every code. A PMOS in triode under the
+MIM, biased from I_SS, puts a zero on the output-mirror pole that follows Rx over the code,
+so the integrator's phase error stays flat from code 1 to 31. `doc/changes.rst` lists every
+change from the original.
 
 ## Block diagram
 
 ```
             +------------------ bmirror ------------------+
- IREF ----->| 10 uA -> (code + 0.5) x 1 uA, five I_SS copies |--> I_B, DC sinks
+ IREF ----->| 10 uA -> (code + 0.8) x 1 uA, five I_SS copies |--> I_B, DC sinks
  CODE4..0 ->|                                              |
             +----------------------------------------------+
                  | I_SS             | I_SS            | I_SS
@@ -23,7 +25,7 @@ a zero on the output-mirror pole. `doc/changes.rst` lists every change from the 
        |                         |  --> Y [N cccii_n] ZA --> LP
       R_B                        |  <-- ZB (half of ZA)
        |                         |
-     VREF          BP, LP each: negres + R0 bank, r_s + C to VREF
+     VREF          BP, LP each: negres + R0 bank, C + rzero to VREF
                          BP --> [sfbuf] --> VOUT (2 pF)
 ```
 
