@@ -15,7 +15,7 @@ STAMP := $(BUILD_DIR)/schematics.stamp
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: netlist netlists clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check datasheet
+.PHONY: netlist netlists drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check datasheet
 .DELETE_ON_ERROR:
 
 # SCHEMATICS
@@ -57,7 +57,8 @@ clean:
 JOBS ?= $(shell nproc)
 CONFIGS = $(wildcard signoff/*.toml)
 
-test: netlist lvs $(DRAWN)
+# drawn is a target, because DRAWN is set further down and would be empty here
+test: netlist lvs drawn
 	$(PYTHON) -m pytest -q tests
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
@@ -108,6 +109,8 @@ NETLISTS_OF = $(PYTHON) scripts/integ_netlists.py
 DRAWN = $(BUILD_DIR)/integ_extracted.spice $(BUILD_DIR)/integ_schematic.spice $(BUILD_DIR)/integ_loads.spice
 
 layout: $(GDS)
+
+drawn: $(DRAWN)
 
 $(GDS): layout/integ.tcl scripts/extblock.py
 	@test -f "$(MAGICRC)" || { echo "IHP SG13G2 magicrc not found, check PDK_ROOT" >&2; exit 1; }
