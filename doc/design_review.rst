@@ -157,8 +157,8 @@ signoff run named in ``README.md`` unless a row says otherwise.
      - The fixed rppd r_s is replaced by ``rzero``: a triode PMOS under the MIM, biased from
        a quarter of I_SS, whose Ron follows Rx over codes, process and temperature
        (reviewed below, Z1-Z6).
-     - 31-code phase sweep at five corners (``phase_sweep.md``); ``integ_phase`` on the
-       extracted core.
+     - 31-code phase sweep at five corners (``phase_sweep.md``): within 1.03 deg on the
+       extracted core. ``integ_phase`` on the extracted core. Met.
    * - C3
      - signoff cannot judge a drawn block that holds the kit's isolbox (lvs: "uses isolbox,
        which is neither a defined subcircuit nor a device of the kit"; pex: "Magic can't
@@ -167,7 +167,9 @@ signoff run named in ``README.md`` unless a row says otherwise.
      - The project's own extraction (Magic's capacitance netlist with one isolbox line for
        each drawn well) is given as ``extracted``. The lvs item stays pending under
        'tool:', and netgen with the kit's setup stands in.
-     - ``signoff/integ.toml``; the netgen match of ``make pex`` in ``make test``.
+     - ``signoff/integ.toml`` (drc, pex and its row met); the netgen match of ``make lvs``
+       in ``make test``; the layout fault ``loop_diode_on_m2``, caught by it. The lvs item
+       is pending under 'tool:'.
    * - C4
      - A model built from Rx, Rz, Cz and one mirror pole misses model_f0 by 6.4% at code 2,
        because N's ZA and ZB current gains are not 1.

@@ -77,6 +77,70 @@ def merged(lines):
     return result
 
 
+RPPD = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) rppd l=([0-9.]+)u w=([0-9.]+)u$")
+
+
+def chained(lines, ports):
+    """Each R0 bit is drawn as a string of equal rppd strips. Strips in series, through joints
+    that reach nothing else, become one resistor as in the schematic, and the few hundredths of
+    a femtofarad on each joint go to the nearer end of its string. ngspice otherwise finds a
+    singular matrix at some of the joints at cold corners."""
+    strips = {}
+    others = set(ports)
+    for line in lines:
+        match = RPPD.match(line)
+        if match:
+            name, first, second, body, length, width = match.groups()
+            strips[name] = (first, second, body, float(length), width)
+        elif line.startswith("X"):
+            others.update(line.split()[1:5])
+    touching = {}
+    for name, (first, second, body, _, width) in strips.items():
+        for node in (first, second):
+            touching.setdefault(node, []).append(name)
+    joints = {node for node, names in touching.items()
+              if len(names) == 2 and node not in others
+              and len({(strips[n][2], strips[n][4]) for n in names}) == 1}
+
+    moved, done, rows = {}, set(), {}
+    for name, (first, second, body, length, width) in strips.items():
+        if name in done or (first in joints and second in joints):
+            continue
+        start = second if first in joints else first
+        path, node, current = [name], start, name
+        node = strips[name][1] if strips[name][0] == start else strips[name][0]
+        inner = []
+        while node in joints:
+            inner.append(node)
+            current = next(n for n in touching[node] if n != current)
+            path.append(current)
+            ends = strips[current][:2]
+            node = ends[1] if ends[0] == node else ends[0]
+        done.update(path)
+        for index, joint in enumerate(inner):
+            moved[joint] = start if index < len(inner) / 2 else node
+        total = sum(strips[n][3] for n in path)
+        rows[name] = f"{name} {start} {node} {body} rppd l={total:.6g}u w={width}u"
+    if len(done) != len(strips):
+        sys.exit("an R0 string has no end that reaches the circuit")
+
+    result = []
+    for line in lines:
+        match = RPPD.match(line)
+        if match:
+            if match.group(1) in rows:
+                result.append(rows[match.group(1)])
+            continue
+        if line.startswith("C"):
+            fields = line.split()
+            fields[1:3] = [moved.get(node, node) for node in fields[1:3]]
+            if fields[1] == fields[2]:
+                continue
+            line = " ".join(fields)
+        result.append(line)
+    return result
+
+
 def extracted(magic, wells):
     # Magic gives each resistor body a node that only capacitors reach, which makes the
     # operating point singular. The rppd model holds that capacitance already, so capacitors
@@ -84,8 +148,9 @@ def extracted(magic, wells):
     lines = magic.read_text().split("\n")
     floating = {field for line in lines if line.startswith("C") and "**FLOATING" in line
                 for field in line.split()[1:3] if field != "VSS"}
-    text = "\n".join(merged([line for line in lines
-                              if not (line.startswith("C") and floating & set(line.split()[1:3]))]))
+    kept = [line for line in lines if not (line.startswith("C") and floating & set(line.split()[1:3]))]
+    found = re.search(r"^\.subckt integ (.*)$", "\n".join(lines), re.MULTILINE)
+    text = "\n".join(chained(merged(kept), found.group(1).split() if found else []))
     # one isolbox a drawn well, nodes in the schematic's order: isosub, nwell, substrate
     rows = [line.split() for line in wells.read_text().splitlines() if line.strip()]
     if not rows:

@@ -14,12 +14,20 @@ At cold corners the rppd model's own leakage paths are small enough for the matr
 rank at those joints.
 
 ## Fix
-`rshunt=1e12` in the [spice] options of both configurations gives every node a 1 TOhm path
-to ground, far above any impedance in the filter. The singular warnings are gone, and
-ss_cold gives the same ratio_min and reflect_pct to four digits as before at the samples
-that had converged.
+The project's extraction script (`scripts/integ_netlists.py`) joins strips in series, through
+joints that reach nothing else, into one rppd a bit, as the schematic has them. The joints
+carry 29 fF in all, a few hundredths of a femtofarad each, and each joint's capacitors go to
+the nearer end of its string. The singular warnings are gone in 40 znode runs at ss_cold and
+ff_cold, and znode_reflect stays between 0.45% and 0.73% there. The string of 126 rppd
+instances also made every bench slower.
+
+We first tried `rshunt=1e12` in the [spice] options, which gives every node 1 TOhm to
+ground. It removed the warnings, but the hd3 transient at ss_cold then stopped at its
+initial time point ("trouble with node vdd#branch") and every hd3 run took about 180 s
+instead of 30 s, so it was dropped.
 
 ## Runs
-`signoff sim signoff/abalune.toml znode --corner ss_cold --samples 0` on the netlists of
-commit 7ada8de, with and without the option, and the whole `make test` run of the layout
-work before it.
+`signoff sim signoff/abalune.toml znode --corner ss_cold --samples 0` with and without
+`rshunt`, the whole `.ci/run` in a fresh clone of commit f8e85a8 that stopped on hd3, and
+`signoff sim signoff/abalune.toml znode --corner ss_cold` and `--corner ff_cold` (20
+samples each) and `hd3 --corner ss_cold` on the merged strings.
