@@ -157,7 +157,7 @@ signoff run named in ``README.md`` unless a row says otherwise.
      - The fixed rppd r_s is replaced by ``rzero``: a triode PMOS under the MIM, biased from
        a quarter of I_SS, whose Ron follows Rx over codes, process and temperature
        (reviewed below, Z1-Z6).
-     - 31-code phase sweep at five corners (``phase_sweep.md``): within 1.03 deg on the
+     - 31-code phase sweep at five corners (``phase_sweep.md``): within 1.02 deg on the
        extracted core. ``integ_phase`` on the extracted core. Met.
    * - C3
      - signoff cannot judge a drawn block that holds the kit's isolbox (lvs: "uses isolbox,
