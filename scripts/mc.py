@@ -10,7 +10,7 @@ CONFIG = "runs/mc.toml"
 BENCHES = ("tune", "integ", "znode", "near5", "hd3", "typ", "start")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SAMPLE = re.compile(r"^(.*)_sample_(\d+)$")
-ROW = re.compile(r"^row (mc_\w+|typ_f\d+|tuning_\w+_mc|znode\w*), (met|missed)[^:]*: (.*)$")
+ROW = re.compile(r"^row (mc_\w+|typ_f\d+_mc|tuning_\w+_mc|znode\w*), (met|missed)[^:]*: (.*)$")
 
 
 class McError(Exception):

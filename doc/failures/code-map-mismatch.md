@@ -40,8 +40,29 @@ times larger.
   typical, so the trial was dropped. Halving that spread needs either more overdrive, which
   the headroom at ss_hot code 31 does not allow, or a slower mirror pole.
 
+## The drawn core
+Once integ was drawn and extracted, the sample set changed and the spread grew. With 40
+samples at typical (`signoff sim signoff/abalune.toml tune --corner tt --samples 40` at
+commit 112f1f1), sigma of f2 was 2.8% on the drawn core, 2.0% with the mismatch of the
+drawn core's devices turned off in a copy of its extracted netlist, and 2.2% on the
+schematic. On the schematic the two negres cells alone add about 1.1%; their 1/8 outputs
+are single fingers of 0.875 um x 1 um (NMOS) and 2.5 um x 1 um (PMOS).
+
+## Attempts
+1. The conveyors' bias mirrors at four times the gate area (commit cd36ee4): sigma of f1 at
+   ff_cold from 3.1% to 2.6%.
+2. Long code legs and L = 8 um sum diode and copies (commit cd36ee4): 2.4% at ff_cold, and
+   sigma of f2 at typical 1.85% over that sample set.
+3. Offset legs reshaped and C re-centred (commits cd36ee4 and 1da8e33): every code-map row
+   held over 20 samples on the schematic, with about 1% of room at f2 and f18.
+4. A trial of the NMOS output mirrors at four times the gate area in every conveyor, on a
+   scratch copy: sigma of f2 1.95%, with Q at 2.39 and the Z-node ratio at 0.94, so it was
+   dropped.
+
 ## Result
-The rows over 20 samples hold in the whole run named in `README.md`, but with about 1% of
-room at f2 and f18 at typical. Sigma of f2 at typical is still about 2%, so a different
-seed or a change of netlist that reorders the draws can put a sample outside. `mc.md` has
-the 30-sample set.
+On the drawn core the nominal code map holds (typ_f2, typ_f18 and typ_fc), but over 20
+samples f2 leaves its window in 3 samples and f8 in one (sample 14, f2 2.308 MHz and f8
+4.719 MHz), in the `.ci/run` of commit 112f1f1. typ_f2_mc and typ_f8_mc stand in
+`signoff/pending` with these figures. Halving the spread needs the conveyors' output mirrors
+of P3 and N and the negres outputs at about four times their gate area, with the mirror
+poles, the R0 banks and the layout of negres reworked around them.
