@@ -146,9 +146,11 @@ signoff run named in ``README.md`` unless a row says otherwise.
        of the remaining spread comes from the conveyors' NMOS output mirrors and translinear
        loops, which set the mirror pole and the headroom, so they were left as they are
        (``failures/code-map-mismatch.md``).
-     - Project rows ``typ_f2``, ``typ_f8``, ``typ_f18`` at typical and ``tuning_low_mc``,
+     - Project rows ``typ_f2_mc``, ``typ_f8_mc``, ``typ_f18_mc`` at typical and ``tuning_low_mc``,
        ``tuning_high_mc`` at ff_cold and ss_hot, each over 20 samples in CI; ``make mc``
-       (``mc.md``). Met, with about 1% of room at f2 and f18.
+       (``mc.md``). The nominal code map and the tuning rows over mismatch are met.
+       ``typ_f2_mc`` and ``typ_f8_mc`` miss in 3 and 1 of 20 samples on the drawn core and
+       stand pending with their attempts.
    * - C2
      - The integrator's phase error swings with the code, from 1.7 deg of lag at ff_hot
        code 2 to 1.7 deg of lead at ss_cold code 18, and wiring on P1's loop and mirror
@@ -236,7 +238,7 @@ five corners. Findings that held:
        sizing.
      - minor
      - The code map was centred after the final sizing.
-     - ``typ_f18`` over 20 samples. Met.
+     - ``typ_f18`` and ``typ_f18_mc``. Met.
 
 Checked and found sound by that reviewer: MT stays linear at 200 mVpp (HD3 unchanged), Ron
 follows the square-root law within 3% from code 1 to 8, no junction conducts at code 0 or

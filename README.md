@@ -45,74 +45,90 @@ from the 1:2 ratio of ZB to ZA, and the centre gain is 2. Rx falls as I_SS rises
 
 ## Results
 
-From the whole `signoff run -j 8 signoff/abalune.toml` that `.ci/run` made in a fresh clone
-of commit 1dd2dc5 ("Pending figures, junction areas in the README"), which ended SIGNOFF
-OPEN. Every figure is from the schematic
-(xschem leaf cells, SPICE levels above them, estimated wire loads). Nothing was drawn at that
-commit, so the rows that name the extracted core stood on the schematic.
+From the whole `.ci/run` in a fresh clone of commit c11eeb9 ("Code-map rows over mismatch
+under their own names; two pending with their attempts"), with an empty HOME, which ended
+SIGNOFF OPEN for both configurations. integ, the drawn core, is simulated from its extracted
+netlist in every bench, so the integ rows stand on the extracted core and the whole-filter
+rows on the filter with the drawn core inside. The other cells are schematics with estimated
+wire loads. signoff writes "met on the schematic" for every row of a configuration of kind
+models; its notes list the cells that it simulated from their schematics, and integ is not
+among them.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| tuning_low, f at code 1 | at most 2.5 MHz | 2.358 MHz | ff_cold |
-| tuning_high, f at code 31 | at least 7.5 MHz | 7.712 MHz | ss_hot |
-| integ_phase, codes 2, 8, 18 | at most 2 deg | 1.718 deg | ff_hot, code 2 |
-| integ_g0, codes 2, 8, 18 | at least 30 dB | 33.5 dB | ss_cold, code 18 |
-| znode, 20 samples | at least 1.2 | 1.406 | ff_hot, sample 12 |
-| q, code nearest 5 MHz | 1.6 to 2.4 | 2.223 | ff_hot |
-| hd3, 200 mVpp out | at most -40 dBc | -51.4 dBc | ff_cold |
-| power, code 8 | at most 5 mW | 1.383 mW | tt |
-| typ_fc, code 8 | 4.75 to 5.25 MHz | 5.111 MHz | tt |
-| main_fc | at most 5% | 2.54% | ss_cold |
-| main_gain, burst | 3 to 9 dB | 5.27 dB | ss_cold |
-| stable, ring-down | at least 40 dB | 89.9 dB | tt |
-| startup | at most 200 mV | 3.8 mV | ss_cold |
+| tuning_low, f at code 1 | at most 2.5 MHz | 2.119 MHz | ff_cold |
+| tuning_high, f at code 31 | at least 7.5 MHz | 7.710 MHz | ss_hot |
+| integ_phase, codes 2, 8, 18 (extracted core) | at most 2 deg | 0.890 deg | ss_cold, code 18 |
+| integ_g0, codes 2, 8, 18 (extracted core) | at least 30 dB | 35.3 dB | ss_cold, code 18 |
+| znode, 20 samples | at least 1.2 | 1.332 | ff_hot |
+| q, code nearest 5 MHz | 1.6 to 2.4 | 2.115 | ff_hot |
+| hd3, 200 mVpp out | at most -40 dBc | -51.7 dBc | ff_cold |
+| power, code 8 | at most 5 mW | 1.280 mW | tt |
+| typ_fc, code 8 | 4.75 to 5.25 MHz | 4.978 MHz | tt |
+| main_fc | at most 5% | 3.05% | ff_hot |
+| main_gain, burst | 3 to 9 dB | 5.31 dB | ss_cold |
+| stable, ring-down | at least 40 dB | 89.8 dB | ss_cold |
+| startup | at most 200 mV | 13.7 mV | ss_cold |
 | model_f0 | at most 5% | not built | |
-| znode_reflect (project row), 20 samples | at most 5% | 0.79% | ff_hot, sample 4 |
-| typ_f2 (project row) | 2.375 to 2.625 MHz | 2.487 MHz | tt |
-| typ_f18 (project row) | 7.125 to 7.875 MHz | 7.829 MHz | tt |
+| znode_reflect (project row), 20 samples | at most 5% | 0.73% | ff_hot, sample 15 |
+| typ_f2 (project row) | 2.375 to 2.625 MHz | 2.484 MHz | tt |
+| typ_f18 (project row) | 7.125 to 7.875 MHz | 7.623 MHz | tt |
+| typ_f2_mc (project row), 20 samples | 2.375 to 2.625 MHz | 2.308 MHz, missed in 3 samples | tt, sample 14 |
+| typ_f8_mc (project row), 20 samples | 4.75 to 5.25 MHz | 4.719 MHz, missed in 1 sample | tt, sample 14 |
+| typ_f18_mc (project row), 20 samples | 7.125 to 7.875 MHz | 7.767 MHz | tt, sample 4 |
+| tuning_low_mc (project row), 20 samples | at most 2.5 MHz | 2.241 MHz | ff_cold, sample 4 |
+| tuning_high_mc (project row), 20 samples | at least 7.5 MHz | 7.514 MHz | ss_hot, sample 14 |
 
-Stretch rows from the same run: integ_band_lo 0.98 MHz (met), integ_band_hi 14.7 MHz at
-ff_hot against 40 MHz (missed), q_tight 2.22 at ff_hot against 2.2 (missed).
-`signoff/pending` lists what is open. `doc/tune.png` and `doc/burst.png` show the tuning
-curves and the burst of `make typ`, drawn by `scripts/plot_curves.py` from that run.
+The code map holds at nominal but not over mismatch at typical: the sigma of f2 is 2.2 to
+2.8%, mostly from the output mirrors of P3 and N and the negres outputs, and the two rows
+that miss stand in `signoff/pending` (`doc/failures/code-map-mismatch.md`). Stretch rows from
+the same run: integ_band_lo 0.83 MHz at ff_cold (met), integ_band_hi 20.2 MHz at ff_hot
+against 40 MHz (missed), q_tight 2.12 at ff_hot (met). `signoff/integ.toml` passes drc, pex
+and its row (G0 of the drawn core at code 8), and its lvs item is pending under 'tool:'.
+`doc/tune.png` and `doc/burst.png` show the tuning curves and the burst of `make typ` from
+that run, drawn by `scripts/plot_curves.py`.
+
+Records of the runs outside CI: `doc/phase_sweep.md` (integ's phase error at every code and
+corner, within 1.02 deg on the extracted core), `doc/mc.md` (30-sample mismatch set) and
+`doc/crossings.md` (the crossings of supply, temperature and passives).
 
 ## Drawn core
 
 The integrating core integ (P1, negres, the BP R0 bank, rzero_bp and the MIM) is drawn by
-`layout/integ.tcl` with the kit's Magic generators and straight wires, and is 23,000 um2.
-From the left are negres, the R0 bank, P1 with rzero_bp in its free corner, and the MIM as
-one 63.1 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
-NMOS output mirror, the loop PMOS M3 and M4 beside the PMOS output mirror, and its PMOS bias
-row. M1 and M2 each sit in their own isolated p-well with its body on its source, and M3 and
-M4 each in an n-well on their source. The bias mirrors and the 1:1 output mirrors are pair
-units interleaved in common centroid, with a dummy at each end of a row. The negres 8:1
-mirrors are unit fingers with the output unit alone in the middle. Each R0 bit is a series
-string of one rppd strip (0.5 um x 39.86 um, 64 strips in bit 0), side by side with a dummy
-strip at each end. Device sizes are variables at the top of the script.
+`layout/integ.tcl` with the kit's Magic generators and straight wires, and is 356.5 um x
+64.5 um (23,000 um2). From the left are negres, the R0 bank, P1 with rzero_bp in its free
+corner, and the MIM as one 63.1 um block. Each conveyor stacks its NMOS bias row, the loop
+NMOS M1 and M2 beside the NMOS output mirror, the loop PMOS M3 and M4 beside the PMOS output
+mirror, and its PMOS bias row. M1 and M2 each sit in their own isolated p-well with its body
+on its source, and M3 and M4 each in an n-well on their source. The bias mirrors and the 1:1
+output mirrors are pair units interleaved in common centroid, with a dummy at each end of a
+row. The negres 8:1 mirrors are unit fingers with the output unit alone in the middle. Each
+R0 bit is a series string of one rppd strip (0.5 um x 39.86 um, 64 strips in bit 0), side by
+side with a dummy strip at each end. Device sizes are variables at the top of the script.
 
 ![integ layout](doc/integ_layout.png)
 
 The layout passes the kit's KLayout DRC deck that signoff runs, latch-up and wide-metal rules
 included. signoff's own LVS cannot read the kit's isolbox, so `make lvs` matches Magic's
-extraction against the schematic with netgen on the kit's setup. `make pex` writes the
-extracted netlist that the integ rows simulate, which holds Magic's wiring capacitance and
-one isolbox for each drawn well.
+extraction against the schematic with netgen on the kit's setup, and `make test` fails on
+any mismatch. `make pex` writes the extracted netlist that the benches simulate
+(`scripts/integ_netlists.py`): Magic's capacitance netlist with one isolbox for each drawn
+well, parallel fingers joined into one device and the strips of each R0 bit into one
+resistor, as the schematic has them.
 
 The integ bench at typical on the extracted core, with the schematic's figures in
-parentheses, from `make pex` and `signoff sim signoff/abalune.toml integ --corner tt
---schematic` at commit b9fab61:
+parentheses, from `signoff sim signoff/abalune.toml integ --corner tt` with and without
+`--schematic` at commit 112f1f1:
 
 | Code | G0 (dB) | fu (MHz) | Phase error (deg) | 5 deg band (MHz) |
 |---|---|---|---|---|
-| 2 | 38.2 (38.4) | 2.38 (2.36) | 0.57 (0.03) | 0.35 to 10.4 (0.34 to 17.3) |
-| 8 | 37.6 (37.9) | 4.83 (4.81) | 0.51 (0.00) | 0.72 to 21.7 (0.71 to 35.3) |
-| 18 | 36.9 (37.2) | 7.44 (7.45) | 0.53 (0.02) | 1.14 to 33.0 (1.11 to 53.1) |
+| 2 | 38.2 (38.4) | 2.39 (2.36) | -0.02 (+0.42) | 0.35 to 17.5 (0.34 to 28.9) |
+| 8 | 37.6 (37.9) | 4.84 (4.81) | +0.08 (+0.50) | 0.74 to 37.2 (0.72 to 57.5) |
+| 18 | 36.9 (37.2) | 7.45 (7.45) | +0.09 (+0.51) | 1.16 to 56.5 (1.13 to 86.0) |
 
 The drawn core adds about 0.5 deg of lag at every code, mostly from about 65 fF of wiring on
-P1's G1, G3, D2 and D4 (about 0.009 deg per fF at code 8). rzero_bp was set for a little
-lead before wiring. In the whole `make test` run at the same commit, which ended SIGNOFF OPEN,
-the extracted core keeps integ_phase within 1.38 deg (ff_hot, code 18) and integ_g0 above
-35.3 dB (ss_cold, code 18) at every corner.
+P1's G1, G3, D2 and D4. rzero_bp's triode (152 um) was set on the extracted netlist, so the
+drawn core sits at -90 deg at typical and the schematic leads by 0.5 deg.
 
 ## Use
 
@@ -124,12 +140,15 @@ make test    # netlists from xschem, pytest, then signoff run on each configurat
 ```
 
 `make layout` draws integ into `build/layout/integ.gds`, `make lvs` checks it against the
-schematic, and `make pex` extracts it and prints the integ bench at typical on the extracted
-netlist. `make bode BLOCK=integ CORNER=ss TEMP=0` prints G0, the unity-gain frequency, the phase
-there and the band within 5 deg of -90 for codes 2, 8 and 18. `make netlist` builds the
-leaf netlists into `build/` from the schematics, which `cells/schematic.py` writes from
-the device tables in `cells/*.py`. The kit's MOS models compute junction areas and
-perimeters from w and ng when a netlist gives none, so the schematics carry none.
+schematic, `make pex` extracts it and prints the integ bench at typical on the extracted
+netlist, and `make picture` redraws `doc/integ_layout.png`. `make bode BLOCK=integ CORNER=ss
+TEMP=0` prints G0, the unity-gain frequency, the phase there and the band within 5 deg of -90
+for codes 2, 8 and 18. The longer runs outside CI are `make mc` (every bench over 30
+fixed-seed samples, `SEED` and `SAMPLES` to change them), `make crossings` and `make
+phase-sweep`; `scripts/plot_curves.py` draws the curves and needs matplotlib. `make netlist` builds the leaf netlists into `build/` from the schematics,
+which `cells/schematic.py` writes from the device tables in `cells/*.py`. The kit's MOS
+models compute junction areas and perimeters from w and ng when a netlist gives none, so
+the schematics carry none.
 
 The project needs the sign-off tool `signoff`, which is installed on the machine with the
 IHP SG13G2 kit, xschem, ngspice, Magic, netgen and KLayout. Its last line is the verdict, and only SIGNOFF PASS is
@@ -138,7 +157,9 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 ## CI
 
 `.ci/run` installs the Python packages it uses (numpy, scipy, pytest) and make, checks that
-the machine's tools are there, builds everything from source, runs `make test` and prints
-`signoff/pending`. On the 8-core machine of that run, the whole `.ci/run` took 157 s of wall
-time and about 19 min of CPU time (17 min user, 1.7 min system), most of it in the znode
-bench (100 runs of about 5 s each). On 2 cores expect about four times the wall time.
+the machine's tools are there, builds everything from source (netlists, the layout, its
+netgen match and extraction), runs `make test` and prints `signoff/pending`. The run named
+under Results took 252 s of wall time on an 8-core machine and about 24 min of CPU time
+(22.5 min user, 1.6 min system), most of it in the znode bench (100 runs of about 15 s each
+with the drawn core) and the code-map rows (100 tune runs). On 2 cores expect about 15 to
+20 min.

@@ -7,7 +7,8 @@ sampled code-map and Z-node rows of `signoff/abalune.toml` ran with 30 samples t
 
 ## Reading
 
-- One miss: typ_f2 at 2.362 MHz in sample 10029 against 2.375 MHz. That sample is the
+- One miss: typ_f2 (the sampled row, since renamed typ_f2_mc) at 2.362 MHz in sample
+  10029 against 2.375 MHz. That sample is the
   slowest of the set at every code (f8 4.824 MHz, typ_fc 4.833 MHz). The sigma of f2 at
   typical is 2.2%, so the 5% window holds about 2.3 sigma and a set of 30 can lose a
   sample. The cause is the conveyors' output mirrors and loops

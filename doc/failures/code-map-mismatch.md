@@ -48,6 +48,10 @@ drawn core's devices turned off in a copy of its extracted netlist, and 2.2% on 
 schematic. On the schematic the two negres cells alone add about 1.1%; their 1/8 outputs
 are single fingers of 0.875 um x 1 um (NMOS) and 2.5 um x 1 um (PMOS).
 
+With 40 samples on the schematic at the same commit and the mismatch of one cell turned
+off at a time in a copy of its netlist, the sigma of f2 at typical fell from 2.2% to 1.4% without cccii_n (N), to 1.7% without cccii_p
+(P1 and P3) and to 1.9% without negres, and did not fall without bmirror.
+
 ## Attempts
 1. The conveyors' bias mirrors at four times the gate area (commit cd36ee4): sigma of f1 at
    ff_cold from 3.1% to 2.6%.
@@ -58,11 +62,15 @@ are single fingers of 0.875 um x 1 um (NMOS) and 2.5 um x 1 um (PMOS).
 4. A trial of the NMOS output mirrors at four times the gate area in every conveyor, on a
    scratch copy: sigma of f2 1.95%, with Q at 2.39 and the Z-node ratio at 0.94, so it was
    dropped.
+5. A trial of N's output and cross mirrors at four times the gate area, on a scratch copy:
+   its two mirror poles in cascade slowed so far that Q at typical rose to 2.73 with rzero_lp
+   halved, and the BP node's Z-node ratio fell to 1.22 at ff_hot with the LP bank raised by
+   half. It was not carried further.
 
 ## Result
 On the drawn core the nominal code map holds (typ_f2, typ_f18 and typ_fc), but over 20
 samples f2 leaves its window in 3 samples and f8 in one (sample 14, f2 2.308 MHz and f8
-4.719 MHz), in the `.ci/run` of commit 112f1f1. typ_f2_mc and typ_f8_mc stand in
+4.719 MHz), in the `.ci/run` of commits 112f1f1 and c11eeb9. typ_f2_mc and typ_f8_mc stand in
 `signoff/pending` with these figures. Halving the spread needs the conveyors' output mirrors
 of P3 and N and the negres outputs at about four times their gate area, with the mirror
 poles, the R0 banks and the layout of negres reworked around them.
