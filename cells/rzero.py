@@ -2,7 +2,7 @@ from schematic import cell
 
 # The mirror-pole zero of an integrating node: MT in triode between the MIM's bottom plate
 # and VREF. MD carries a quarter of I_SS and sets MT's gate, so Ron = 1/sqrt(2 k kp I_SS
-# (W/L)_T^2 / (W/L)_D) falls as 1/sqrt(I_SS), the law that Rx follows, and r_s/Rx (the lead
+# (W/L)_T^2 / (W/L)_D) falls as 1/sqrt(I_SS), the law that Rx follows, and r_s/Rx (the phase lead
 # at fu) holds over codes, process and temperature. MT and MD share an n-well on VREF.
 
 PORTS = [("VSS", "inout"), ("RS", "inout"), ("REF", "inout"), ("ISS", "in")]

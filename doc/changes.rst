@@ -56,7 +56,7 @@ Compensation
 - r_s in series with C puts a zero on the output-mirror pole, as in the original. Here it
   is a PMOS in triode (``rzero``) between the MIM's bottom plate and VREF, with its gate set
   by a diode that carries a quarter of I_SS. Its resistance then falls as 1/sqrt(I_SS), as
-  Rx does, so the lead at the unity-gain frequency stays the same at every code. A fixed
+  Rx does, so the phase lead at the unity-gain frequency stays the same at every code. A fixed
   rppd r_s nulls the mirror-pole lag at one code only. The inverting integrator has two
   mirror poles in cascade, so its triode is narrower.
 

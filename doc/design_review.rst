@@ -211,7 +211,7 @@ five corners. Findings that held:
      - integn's MT is narrower than integ's (120 um against 180 um at the same diode).
      - ``q`` and ``q_tight`` rows. Met, Q 1.94 to 2.15 over the corners.
    * - Z2
-     - MT was sized by hand about 1.6 times too wide. The lead falls to 1.3 deg and integ
+     - MT was sized by hand about 1.6 times too wide. The phase lead falls to 1.3 deg and integ
        lags 1.99 deg at ff_hot code 18 on the schematic, which leaves nothing for wiring.
      - blocking on the extracted core
      - MT sized by simulation.
