@@ -76,3 +76,45 @@ def test_leaf_makes_the_subcircuit_live(tmp_path):
     lines = integ_netlists.leaf(path)
     assert lines[0] == ".subckt demo A Y VSS" and lines[-1] == ".ends"
     assert [line.split()[0] for line in lines[1:-1]] == ["XM1", "XD1", "XC1"]
+
+
+# FINGERS AND STRINGS
+
+def test_parallel_fingers_become_one_device():
+    lines = [
+        "X1 D2 G1 X X sg13_hv_nmos ad=0.6p pd=3.8u as=1p ps=5u w=3.5u l=1u",
+        "X2 X G1 D2 X sg13_hv_nmos ad=2p pd=7u as=0.7p ps=4u w=3.5u l=1u",
+        "X3 D2 G1 X X sg13_hv_nmos ad=0.6p pd=3.8u as=1p ps=5u w=3.5u l=2u",
+        "C1 D2 VSS 1f",
+    ]
+    merged = integ_netlists.merged(lines)
+    assert merged[0].split()[1:6] == ["D2", "G1", "X", "X", "sg13_hv_nmos"]
+    sizes = dict(field.split("=") for field in merged[0].split()[6:])
+    # the second finger is drawn the other way round, so its source area joins the drain's
+    assert sizes == {"w": "7u", "l": "1u", "ng": "2", "ad": "1.3p", "as": "3p", "pd": "7.8u", "ps": "12u"}
+    assert "l=2u ng=1" in merged[1] and merged[2] == "C1 D2 VSS 1f"
+
+
+def test_series_strips_become_one_resistor():
+    lines = [
+        "X0 VREF a_1# VSS rppd l=39.86u w=0.5u",
+        "X1 a_2# a_1# VSS rppd l=39.86u w=0.5u",
+        "X2 a_2# S0 VSS rppd l=39.86u w=0.5u",
+        "X3 S0 A VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.45u",
+        "C1 a_1# VDD 0.03f",
+        "C2 a_2# OUT 0.02f",
+        "C3 a_1# a_2# 0.01f",
+    ]
+    chained = integ_netlists.chained(lines, ["VREF", "A", "VDD", "OUT", "VSS"])
+    resistors = [line for line in chained if " rppd " in line]
+    assert resistors == ["X0 VREF S0 VSS rppd l=119.58u w=0.5u"]
+    # a_1# is nearer VREF, a_2# nearer S0
+    assert "C1 VREF VDD 0.03f" in chained and "C2 S0 OUT 0.02f" in chained
+    assert "C3 VREF S0 0.01f" in chained
+    assert "X3 S0 A VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.45u" in chained
+
+
+def test_a_ring_of_strips_with_no_end_fails():
+    lines = ["X0 a_1# a_2# VSS rppd l=1u w=0.5u", "X1 a_2# a_1# VSS rppd l=1u w=0.5u"]
+    with pytest.raises(SystemExit):
+        integ_netlists.chained(lines, ["VSS"])
