@@ -10,7 +10,7 @@ CONFIG = "runs/mc.toml"
 BENCHES = ("tune", "integ", "znode", "near5", "hd3", "typ", "start")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SAMPLE = re.compile(r"^(.*)_sample_(\d+)$")
-ROW = re.compile(r"^row (mc_\w+|typ_f\d+_mc|tuning_\w+_mc|znode\w*), (met|missed)[^:]*: (.*)$")
+ROW = re.compile(r"^row (mc_\w+|typ_f\d+_mc|tuning_\w+_mc|znode\w*), (met|missed|not measured)[^:]*: (.*)$")
 
 
 class McError(Exception):
@@ -62,19 +62,24 @@ def statistics(values):
 
 
 def summary(bench_folder):
-    lines = []
+    """Table rows, and the samples that printed only some of the figures."""
+    lines, short = [], []
     for where, (nominal, samples) in groups(bench_folder).items():
-        runs = [figures(folder) for folder in samples]
+        runs = {folder.name: figures(folder) for folder in samples}
         base = figures(nominal) if nominal else {}
-        names = sorted(set.intersection(*(set(run) for run in runs)))
-        if not names:
-            raise McError(f"{bench_folder}/{where}: the samples share no figure")
+        names = sorted(set().union(*runs.values()))
         for name in names:
-            mean, sigma, least, greatest = statistics([run[name] for run in runs])
+            values = [run[name] for run in runs.values() if name in run]
+            missing = sorted(folder for folder, run in runs.items() if name not in run)
+            if missing:
+                short.append(f"{where} {name}: no value in {', '.join(missing)}")
+            if len(values) < 2:
+                continue
+            mean, sigma, least, greatest = statistics(values)
             shown = f"{base[name]:.5g}" if name in base else "-"
             lines.append(f"| {where} | {name} | {shown} | {mean:.5g} | {sigma:.3g} | {least:.5g} | "
-                         f"{greatest:.5g} | {len(runs)} |")
-    return lines
+                         f"{greatest:.5g} | {len(values)} |")
+    return lines, short
 
 
 # COMMAND LINE
@@ -106,12 +111,15 @@ def main(argv):
         print(f"Mismatch set: {options.samples} samples, seed {options.seed}\n")
         print("| Where | Figure | Nominal | Mean | Sigma | Least | Greatest | Samples |")
         print("|---|---|---|---|---|---|---|---|")
+        short = []
         for bench in BENCHES:
             folder = out / "spec" / bench
             if not folder.is_dir():
                 raise McError(f"{folder}: missing, so bench {bench} did not run")
-            for line in summary(folder):
+            lines, missing = summary(folder)
+            for line in lines:
                 print(line.replace("| ", f"| {bench} ", 1))
+            short += [f"{bench} {text}" for text in missing]
         rows = {}
         for match in map(ROW.match, log.read_text().splitlines()):
             if match:
@@ -122,6 +130,10 @@ def main(argv):
         print(f"mc.py: {error}", file=sys.stderr)
         return 1
 
+    if short:
+        print("\nSamples that printed no value, left out of the statistics above:\n")
+        for text in short:
+            print(f"- {text}")
     print("\nRows over the samples, as signoff judged them:\n")
     for name, (verdict, text) in rows.items():
         print(f"- {name}: {verdict}, {text}")

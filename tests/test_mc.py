@@ -56,7 +56,7 @@ def test_summary_line(tmp_path):
     _run(tmp_path / "tt", "q = 2.0\n")
     _run(tmp_path / "tt_sample_1", "q = 1.9\n")
     _run(tmp_path / "tt_sample_2", "q = 2.3\n")
-    assert summary(tmp_path) == ["| tt | q | 2 | 2.1 | 0.283 | 1.9 | 2.3 | 2 |"]
+    assert summary(tmp_path) == (["| tt | q | 2 | 2.1 | 0.283 | 1.9 | 2.3 | 2 |"], [])
 
 
 def test_summary_sample_without_figures_fails(tmp_path):
@@ -64,3 +64,13 @@ def test_summary_sample_without_figures_fails(tmp_path):
     _run(tmp_path / "tt_sample_2", "Error: no code found near 5 MHz\n")
     with pytest.raises(McError, match="tt_sample_2"):
         summary(tmp_path)
+
+
+def test_summary_names_a_sample_that_stopped_early(tmp_path):
+    # a transient that timed out leaves the code search's figure only
+    _run(tmp_path / "tt_sample_1", "code = 8\nhd3_dbc = -56.0\n")
+    _run(tmp_path / "tt_sample_2", "code = 8\nhd3_dbc = -58.0\n")
+    _run(tmp_path / "tt_sample_3", "code = 8\n")
+    lines, short = summary(tmp_path)
+    assert lines == ["| tt | code | - | 8 | 0 | 8 | 8 | 3 |", "| tt | hd3_dbc | - | -57 | 1.41 | -58 | -56 | 2 |"]
+    assert short == ["tt hd3_dbc: no value in tt_sample_3"]

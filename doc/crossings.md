@@ -3,8 +3,8 @@
 The five sign-off corners pair slow MOS with 3.0 V and wcs passives, and fast MOS with
 3.6 V and bcs passives. The specification's ranges also allow the crossings below, so we
 ran every bench once at each, outside CI, with `make crossings` (`runs/crossings.toml`) at
-commit 733755a. Every block was on its schematic. That run also held the typ bench, which
-the target has since left out because its rows are set at typical only.
+commit 2a69224, with integ simulated from its extracted netlist as in CI. A first set at
+commit 733755a, on the schematic before the core was drawn, gave the same picture.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -17,21 +17,21 @@ the target has since left out because its rows are set at typical only.
 
 | Figure | Limit | ss_cold_3v6 | ff_hot_3v0 | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| f1 (MHz) | at most 2.5 | 1.62 | 1.59 | 1.49 | 1.75 |
-| f31 (MHz) | at least 7.5 | 9.65 | 10.19 | 9.40 | 10.36 |
-| integ phase error, worst of codes 2, 8, 18 (deg) | at most 2 | 0.58 | 0.70 | 0.26 | 0.14 |
-| integ G0, least of codes 2, 8, 18 (dB) | at least 30 | 37.3 | 37.3 | 36.8 | 37.5 |
-| Z-node ratio, least over codes | at least 1.2 | 1.86 | 1.50 | 1.50 | 1.91 |
-| Q near 5 MHz | 1.6 to 2.4 | 1.93 | 2.16 | 2.08 | 2.00 |
-| fc error near 5 MHz (%) | at most 5 | 1.51 | 0.30 | 0.37 | 2.27 |
-| Centre gain on the burst (dB) | 3 to 9 | 5.30 | 6.32 | 6.05 | 5.54 |
-| Ring-down (dB) | at least 40 | 90.2 | 90.5 | 90.3 | 90.2 |
-| HD3 at 200 mVpp (dBc) | at most -40 | -57.3 | -58.1 | -61.5 | -54.5 |
-| Start-up error (mV) | at most 200 | 11.1 | 10.1 | 11.3 | 9.4 |
-| Power at code 8 (mW) | information | 1.40 | 1.16 | 1.14 | 1.43 |
+| f1 (MHz) | at most 2.5 | 1.62 | 1.58 | 1.48 | 1.75 |
+| f31 (MHz) | at least 7.5 | 9.60 | 10.13 | 9.34 | 10.32 |
+| integ phase error, worst of codes 2, 8, 18 (deg) | at most 2 | 0.78 | 0.69 | 0.21 | 0.28 |
+| integ G0, least of codes 2, 8, 18 (dB) | at least 30 | 36.9 | 37.0 | 36.5 | 37.1 |
+| Z-node ratio, least over codes | at least 1.2 | 1.94 | 1.55 | 1.55 | 1.98 |
+| Q near 5 MHz | 1.6 to 2.4 | 1.89 | 2.12 | 2.05 | 1.96 |
+| fc error near 5 MHz (%) | at most 5 | 1.05 | 0.87 | 0.96 | 1.84 |
+| Centre gain on the burst (dB) | 3 to 9 | 5.22 | 6.17 | 5.88 | 5.50 |
+| Ring-down (dB) | at least 40 | 90.4 | 90.8 | 90.5 | 90.4 |
+| HD3 at 200 mVpp (dBc) | at most -40 | -57.4 | -58.2 | -61.6 | -54.5 |
+| Start-up error (mV) | at most 200 | 12.1 | 10.7 | 11.8 | 10.4 |
 
 No block stopped working and no binding row was missed, so no crossing became a row of its
-own. The closest figures are the Z-node ratio of 1.50 with slow MOS and bcs passives (the
-R0 bank low against a high Rz) and the integrator's 0.70 deg of lag fast and hot at 3.0 V.
-The code-map rows are set at typical, so code 8 at 4.66 MHz at ss_bcs is the expected
-corner shift, not a miss.
+own. The closest figures are the Z-node ratio of 1.55 with slow MOS and bcs passives (the
+R0 bank low against a high Rz), and fast and hot at 3.0 V, where the integrator also lags
+most (0.69 deg). The code-map rows typ_f2 and typ_f18 are set at typical only, so the
+target reports them as missed at ss_bcs (f2 2.26 MHz, f18 7.11 MHz) and exits with an
+error. That is the expected shift of the code map with the corner, not a miss.
