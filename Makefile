@@ -15,7 +15,7 @@ STAMP := $(BUILD_DIR)/schematics.stamp
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: netlist netlists drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check datasheet
+.PHONY: netlist netlists drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep datasheet
 .DELETE_ON_ERROR:
 
 # SCHEMATICS
@@ -155,5 +155,22 @@ pex: lvs $(DRAWN)
 picture: $(GDS)
 	klayout -zz -rd gds=$(GDS) -rd png=doc/integ_layout.png -r scripts/layout_png.py
 
-model-check datasheet:
+# MODEL
+# The model bench compiles model/cccii.va with OpenVAF, fits its parameters to block runs at
+# the corner and runs the model filter at 31 codes beside the transistor filter at 2, 8 and 18.
+# MODEL_CORNER is a corner name of the configuration (tt, ss_cold, ss_hot, ff_cold, ff_hot).
+MODEL_CORNER ?= $(if $(filter-out tt ss ff,$(CORNER)),$(CORNER),$(CORNER_NAME))
+MODEL_DIR = $(BUILD_DIR)/model_check
+
+model-check: netlist drawn
+	signoff sim signoff/abalune.toml model --corner $(MODEL_CORNER) --samples 0 --out $(MODEL_DIR)
+	@$(PYTHON) scripts/model_bench.py --show $(MODEL_DIR)/spec/model/$(MODEL_CORNER)/tuning.csv
+
+# The model against the transistor filter at all 31 codes, at typical and the two extremes
+SWEEP_CORNERS = tt,ff_cold,ss_hot
+model-sweep: netlist drawn
+	signoff sim runs/model_sweep.toml model_sweep --corner $(SWEEP_CORNERS) --samples 0 \
+		-j $(JOBS) --out $(BUILD_DIR)/model_sweep
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
