@@ -13,9 +13,13 @@ ENGINE := cells/schematic.py
 TABLES ?= $(filter-out $(ENGINE),$(wildcard cells/*.py))
 STAMP := $(BUILD_DIR)/schematics.stamp
 
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: netlist netlists drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep datasheet
+.PHONY: netlist netlists drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet
 .DELETE_ON_ERROR:
 
 # SCHEMATICS
@@ -167,10 +171,20 @@ model-check: netlist drawn
 	@$(PYTHON) scripts/model_bench.py --show $(MODEL_DIR)/spec/model/$(MODEL_CORNER)/tuning.csv
 
 # The model against the transistor filter at all 31 codes, at typical and the two extremes
-SWEEP_CORNERS = tt,ff_cold,ss_hot
+SWEEP_CORNERS = tt ff_cold ss_hot
 model-sweep: netlist drawn
-	signoff sim runs/model_sweep.toml model_sweep --corner $(SWEEP_CORNERS) --samples 0 \
-		-j $(JOBS) --out $(BUILD_DIR)/model_sweep
+	signoff sim runs/model_sweep.toml model_sweep --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
+		--samples 0 -j $(JOBS) --out $(BUILD_DIR)/model_sweep
+	$(PYTHON) scripts/model_bench.py --by "make model-sweep" --collect doc/data/model_sweep.csv \
+		$(foreach corner,$(SWEEP_CORNERS),$(BUILD_DIR)/model_sweep/spec/model_sweep/$(corner)/tuning.csv)
+
+# The model's 31-code curve at the five corners, for the data sheet
+CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+model-curves: netlist drawn
+	signoff sim signoff/abalune.toml model --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--samples 0 -j $(JOBS) --out $(BUILD_DIR)/model_curves
+	$(PYTHON) scripts/model_bench.py --by "make model-curves" --collect doc/data/tuning.csv \
+		$(foreach corner,$(CORNERS),$(BUILD_DIR)/model_curves/spec/model/$(corner)/tuning.csv)
 
 datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
