@@ -104,6 +104,13 @@ xr vdd 0 vref vref vref issr cccii_p
 xrb 0 rsb vref issr rzero_bp
 xrl 0 rsl vref issr rzero_lp
 
+* integ as drawn, OUT held at VREF, so that only P1's Z current flows into vzi
+vyi yi vref dc 0 ac {ay}
+vzi zi vref dc 0 ac {az}
+ii vdd issi {iss}
+iin vdd issni {iss}
+xi vdd 0 yi zi vref issi issni vdd vdd vdd vdd vdd integ
+
 * sfbuf input, at its fixed I_B and 2 pF
 vbi bi vref dc 0 ac {ay}
 ibb bib 0 10u
@@ -111,7 +118,8 @@ xbf vdd 0 bi bo bib sfbuf
 cbo bo 0 2p
 """
 
-BLOCK_VECTORS = "i(vyp) i(vxp) i(vzp) i(vyn) i(vxn) i(vzan) i(vzbn) i(vng) i(vxg) i(vno) i(vrb) i(vrl) i(vbi)"
+BLOCK_VECTORS = ("i(vyp) i(vxp) i(vzp) i(vyn) i(vxn) i(vzan) i(vzbn) i(vng) i(vxg) i(vno) i(vrb) i(vrl) "
+                 "i(vbi) i(vyi) i(vzi)")
 
 
 def block_deck(header, netlist):
@@ -192,6 +200,11 @@ def block_figures(folder):
                            -(mid["i(vng)"] - mid["i(vno)"]) / mid["i(vxg)"], F_POLE)
         row["g_cz"] = admittance_cap(-cap["i(vno)"][0], cap["i(vno)"][1])
 
+        # P1 in the drawn core: its gain and pole with the extracted wiring, on the Rx of cccii_p
+        transfer_low = low["i(vzi)"]
+        row["p1_gain"] = transfer_low.real * row["p_rx"]
+        row["p1_fp"] = pole(transfer_low, mid["i(vzi)"], F_POLE)
+
         # rzero: triode resistance from RS to REF
         row["rs_bp"] = -1.0 / low["i(vrb)"].real
         row["rs_lp"] = -1.0 / low["i(vrl)"].real
@@ -250,14 +263,14 @@ def fit_parameters(rows):
     def constant(card, key, name):
         card[key], errors[name] = fit_constant(rows, name)
 
-    for prefix in ("p", "g"):
+    for prefix in ("p", "g", "p1"):
         card = {}
-        rx, errors[prefix + "_rx"] = fit_rx(rows, prefix + "_rx")
+        rx, errors[prefix + "_rx"] = fit_rx(rows, ("p" if prefix == "p1" else prefix) + "_rx")
         card.update(rx)
         power(card, "gain", prefix + "_gain")
         power(card, "fp", prefix + "_fp")
-        power(card, "rz", prefix + "_rz")
-        if prefix == "p":
+        power(card, "rz", ("p" if prefix == "p1" else prefix) + "_rz")
+        if prefix in ("p", "p1"):
             power(card, "cy", "p_cy")
             constant(card, "cz", "p_cz")
         else:
@@ -347,7 +360,7 @@ xrb vin vref 0 rppd w=1u l=96u b=0
 xwi vin 0 cparasitic c=30f
 
 * BP: P1, negres, R0 bank, MIM over r_s, P3's Z, N's ZB
-np1 vin vref bp vref p_conveyor iss={iss1}
+np1 vin vref bp vref p1_conveyor iss={iss1}
 ngb bp nxb bp vref g_conveyor iss={iss4}
 xbankb nxb vref 0 code4 code3 code2 code1 code0 r0bank_bp
 xcb bp rsb cap_cmim w=63.1u l=63.1u
@@ -384,6 +397,7 @@ def model_deck(header, netlist, osdi, cards, laws, bias):
              f".param buf_c={laws['buf_c']:.6g}",
              f".include {SUPPLY}",
              model_card("p_conveyor", "cccii_plus", cards["p"]),
+             model_card("p1_conveyor", "cccii_plus", cards["p1"]),
              model_card("g_conveyor", "cccii_plus", cards["g"]),
              model_card("n_conveyor", "cccii_minus", cards["n"]),
              MODEL_FILTER, ".control"]

@@ -33,6 +33,8 @@ corner that it is judging, on the same netlists that signoff simulates:
 - each conveyor (cccii_p, cccii_n, negres) at ten values of I_SS from 1 to 34 uA, fed into
   its ISS diode, with Y, X and Z held at VREF through 0 V sources; negres is run once with X
   on VREF and once with X open, which separates its 1/8 output from its node admittance;
+- integ as drawn and extracted, with OUT held at VREF, so that only P1's Z current flows out
+  of it: P1's gain and mirror pole with the wiring of the drawn core, on cccii_p's Rx;
 - rzero_bp and rzero_lp on the ISS diode of a conveyor, for the triode resistance r_s;
 - sfbuf's input capacitance;
 - bmirror at codes 1 to 31, each I_SS copy into the ISS diode of its conveyor, for I_SS
