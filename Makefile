@@ -1,4 +1,3 @@
-MAKEFILE := $(lastword $(MAKEFILE_LIST))
 PYTHON ?= python3
 XSCHEM ?= xschem
 SCHEMATIC_DIR ?= cells
@@ -9,32 +8,17 @@ BUILD_DIR ?= build
 export PDK := ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-ENGINE := cells/schematic.py
-TABLES ?= $(filter-out $(ENGINE),$(wildcard cells/*.py))
-STAMP := $(BUILD_DIR)/schematics.stamp
-
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: netlist netlists drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check datasheet
+.PHONY: netlist drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check datasheet
 .DELETE_ON_ERROR:
 
-# SCHEMATICS
-netlist: $(STAMP)
-	@$(MAKE) --no-print-directory -f $(MAKEFILE) netlists
-
-$(STAMP): $(ENGINE) $(TABLES)
-	@test -n "$(TABLES)" || { echo "no cell tables in cells" >&2; exit 1; }
-	$(PYTHON) $(ENGINE) -o $(SCHEMATIC_DIR) $(TABLES)
-	@mkdir -p $(BUILD_DIR)
-	@touch $@
-
 # NETLISTS
-# The schematic list is read again here, after the generator has run.
 SCHEMATICS = $(wildcard $(SCHEMATIC_DIR)/*.sch)
 NETLISTS = $(patsubst $(SCHEMATIC_DIR)/%.sch,$(BUILD_DIR)/%.spice,$(SCHEMATICS))
 
-netlists: $(NETLISTS)
-	@test -n "$(NETLISTS)" || { echo "no schematics in $(SCHEMATIC_DIR), try make clean" >&2; exit 1; }
+netlist: $(NETLISTS)
+	@test -n "$(NETLISTS)" || { echo "no schematics in $(SCHEMATIC_DIR)" >&2; exit 1; }
 
 # Create ~/.xschem first, because with a fresh HOME some runs exit 1 without a netlist.
 # Keep stdout open (-r), because xschem otherwise closes it when redirected and the log is lost.
@@ -49,6 +33,7 @@ $(BUILD_DIR)/%.spice: $(SCHEMATIC_DIR)/%.sch
 	@! grep -q -e 'Tcl_AppInit() error' -e 'Symbol not found' $(BUILD_DIR)/$*.log \
 		|| { cat $(BUILD_DIR)/$*.log >&2; echo "$<: xschem reported an error" >&2; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing" >&2; exit 1; }
+	@! grep -E -q '^X.* net[0-9]+( |$$)' $@ || { echo "$@: a net has no name, most likely a loose wire" >&2; exit 1; }
 
 clean:
 	rm -rf $(BUILD_DIR)
@@ -126,11 +111,11 @@ $(LAYOUT_DIR)/integ_magic.spice $(LAYOUT_DIR)/integ_lvs.spice &: $(GDS) layout/e
 	@test -s $(LAYOUT_DIR)/integ_magic.spice -a -s $(LAYOUT_DIR)/integ_lvs.spice \
 		|| { tail -20 $(LAYOUT_DIR)/extract.log >&2; echo "Magic wrote no netlist of integ" >&2; exit 1; }
 
-$(BUILD_DIR)/integ_reference.spice $(BUILD_DIR)/integ_schematic.spice &: $(STAMP) $(INTEG_LEAVES) spice/integ.spice scripts/integ_netlists.py
+$(BUILD_DIR)/integ_reference.spice $(BUILD_DIR)/integ_schematic.spice &: $(INTEG_LEAVES) spice/integ.spice scripts/integ_netlists.py
 	$(NETLISTS_OF) reference -o $(BUILD_DIR)/integ_reference.spice
 	$(NETLISTS_OF) schematic -o $(BUILD_DIR)/integ_schematic.spice
 
-$(BUILD_DIR)/integ_loads.spice: $(STAMP) $(BENCH_CELLS) scripts/integ_netlists.py
+$(BUILD_DIR)/integ_loads.spice: $(BENCH_CELLS) scripts/integ_netlists.py
 	$(NETLISTS_OF) loads -o $@
 
 $(BUILD_DIR)/integ_extracted.spice: $(LAYOUT_DIR)/integ_magic.spice scripts/integ_netlists.py

@@ -4,231 +4,411 @@ K {}
 V {}
 S {}
 E {}
-T {bmirror} 0 -200 0 0 0.6 0.6 {}
-T {Written by cells/schematic.py from cells/bmirror.py. Edit the table, not this file.} 0 -140 0 0 0.3 0.3 {}
-T {reference diode, ten unit fingers for 10 uA} 406 180 0 0 0.25 0.25 {layer=4}
-T {bit 0 leg, 1 unit fingers: 1 uA} 806 180 0 0 0.25 0.25 {layer=4}
-T {bit 0 switch in series with its leg} 1115 180 0 0 0.25 0.25 {layer=4}
-T {bit 1 leg, 2 unit fingers: 2 uA} 1446 180 0 0 0.25 0.25 {layer=4}
-T {bit 1 switch in series with its leg} 1755 180 0 0 0.25 0.25 {layer=4}
-T {bit 2 leg, 4 unit fingers: 4 uA} 2086 180 0 0 0.25 0.25 {layer=4}
-T {bit 2 switch in series with its leg} 2395 180 0 0 0.25 0.25 {layer=4}
-T {bit 3 leg, 8 unit fingers: 8 uA} 406 440 0 0 0.25 0.25 {layer=4}
-T {bit 3 switch in series with its leg} 715 440 0 0 0.25 0.25 {layer=4}
-T {bit 4 leg, 16 unit fingers: 16 uA} 1046 440 0 0 0.25 0.25 {layer=4}
-T {bit 4 switch in series with its leg} 1375 440 0 0 0.25 0.25 {layer=4}
-T {half a unit finger: 0.5 uA added to I_SS whenever
-the filter is on} 1706 440 0 0 0.25 0.25 {layer=4}
-T {bit 0 enables MLH} 2135 440 0 0 0.25 0.25 {layer=4}
-T {bit 1 enables MLH} 2415 440 0 0 0.25 0.25 {layer=4}
-T {bit 2 enables MLH} 415 720 0 0 0.25 0.25 {layer=4}
-T {bit 3 enables MLH} 695 720 0 0 0.25 0.25 {layer=4}
-T {bit 4 enables MLH} 975 720 0 0 0.25 0.25 {layer=4}
-T {0.3 of a unit finger: 0.3 uA more from code 2 up} 1266 720 0 0 0.25 0.25 {layer=4}
-T {bit 1 enables MLT} 1695 720 0 0 0.25 0.25 {layer=4}
-T {bit 2 enables MLT} 1975 720 0 0 0.25 0.25 {layer=4}
-T {bit 3 enables MLT} 2255 720 0 0 0.25 0.25 {layer=4}
-T {bit 4 enables MLT} 415 1000 0 0 0.25 0.25 {layer=4}
-T {sum diode, 1 to 31 uA; long, so Vov is about 0.3 V
-at code 8 and the copies match} 697 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 1, equal to MPD} 1137 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 2, equal to MPD} 1397 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 3, equal to MPD} 1657 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 4, equal to MPD} 1917 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy 5, equal to MPD} 2177 1000 0 0 0.25 0.25 {layer=4}
-T {I_SS copy for the DC sinks} 2437 1000 0 0 0.25 0.25 {layer=4}
-T {sink diode, as M11 of the conveyors} 408 1300 0 0 0.25 0.25 {layer=4}
-T {takes P1's Y offset (about 8% of I_SS, out of Y)
-at VIN} 748 1300 0 0 0.25 0.25 {layer=4}
-T {small sink at BP for the Y and Z offsets of N and
-its negres} 1168 1300 0 0 0.25 0.25 {layer=4}
-T {small sink at LP for the Y offsets of P3 and its
-negres} 1608 1300 0 0 0.25 0.25 {layer=4}
-T {fixed 10 uA I_B for the output buffer} 2026 1300 0 0 0.25 0.25 {layer=4}
-C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=IREF}
-C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=CODE4}
-C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=CODE3}
-C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=CODE2}
-C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=CODE1}
-C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=CODE0}
-C {devices/opin.sym} 0 320 0 0 {name=p9 lab=ISS1}
-C {devices/opin.sym} 0 360 0 0 {name=p10 lab=ISS2}
-C {devices/opin.sym} 0 400 0 0 {name=p11 lab=ISS3}
-C {devices/opin.sym} 0 440 0 0 {name=p12 lab=ISS4}
-C {devices/opin.sym} 0 480 0 0 {name=p13 lab=ISS5}
-C {devices/opin.sym} 0 520 0 0 {name=p14 lab=IB}
-C {devices/opin.sym} 0 560 0 0 {name=p15 lab=SNKIN}
-C {devices/opin.sym} 0 600 0 0 {name=p16 lab=SNKBP}
-C {devices/opin.sym} 0 640 0 0 {name=p17 lab=SNKLP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 100 0 0 {name=MR w=80u l=16u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 70 1 0 {name=l1 lab=IREF}
-C {devices/lab_pin.sym} 460 100 0 0 {name=l2 lab=IREF}
-C {devices/lab_pin.sym} 500 130 3 0 {name=l3 lab=VSS}
-C {devices/lab_wire.sym} 500 100 3 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 100 0 0 {name=ML0 w=8u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 900 70 1 0 {name=l5 lab=L0}
-C {devices/lab_pin.sym} 860 100 0 0 {name=l6 lab=IREF}
-C {devices/lab_pin.sym} 900 130 3 0 {name=l7 lab=VSS}
-C {devices/lab_wire.sym} 900 100 3 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MW0 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 1 0 {name=l9 lab=SUM}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l10 lab=CODE0}
-C {devices/lab_pin.sym} 1220 130 3 0 {name=l11 lab=L0}
-C {devices/lab_wire.sym} 1220 100 3 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1520 100 0 0 {name=ML1 w=16u l=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1540 70 1 0 {name=l13 lab=L1}
-C {devices/lab_pin.sym} 1500 100 0 0 {name=l14 lab=IREF}
-C {devices/lab_pin.sym} 1540 130 3 0 {name=l15 lab=VSS}
-C {devices/lab_wire.sym} 1540 100 3 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 100 0 0 {name=MW1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1860 70 1 0 {name=l17 lab=SUM}
-C {devices/lab_pin.sym} 1820 100 0 0 {name=l18 lab=CODE1}
-C {devices/lab_pin.sym} 1860 130 3 0 {name=l19 lab=L1}
-C {devices/lab_wire.sym} 1860 100 3 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 100 0 0 {name=ML2 w=32u l=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2180 70 1 0 {name=l21 lab=L2}
-C {devices/lab_pin.sym} 2140 100 0 0 {name=l22 lab=IREF}
-C {devices/lab_pin.sym} 2180 130 3 0 {name=l23 lab=VSS}
-C {devices/lab_wire.sym} 2180 100 3 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2480 100 0 0 {name=MW2 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2500 70 1 0 {name=l25 lab=SUM}
-C {devices/lab_pin.sym} 2460 100 0 0 {name=l26 lab=CODE2}
-C {devices/lab_pin.sym} 2500 130 3 0 {name=l27 lab=L2}
-C {devices/lab_wire.sym} 2500 100 3 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 360 0 0 {name=ML3 w=64u l=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 330 1 0 {name=l29 lab=L3}
-C {devices/lab_pin.sym} 460 360 0 0 {name=l30 lab=IREF}
-C {devices/lab_pin.sym} 500 390 3 0 {name=l31 lab=VSS}
-C {devices/lab_wire.sym} 500 360 3 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 360 0 0 {name=MW3 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 330 1 0 {name=l33 lab=SUM}
-C {devices/lab_pin.sym} 780 360 0 0 {name=l34 lab=CODE3}
-C {devices/lab_pin.sym} 820 390 3 0 {name=l35 lab=L3}
-C {devices/lab_wire.sym} 820 360 3 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 360 0 0 {name=ML4 w=128u l=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 330 1 0 {name=l37 lab=L4}
-C {devices/lab_pin.sym} 1100 360 0 0 {name=l38 lab=IREF}
-C {devices/lab_pin.sym} 1140 390 3 0 {name=l39 lab=VSS}
-C {devices/lab_wire.sym} 1140 360 3 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 360 0 0 {name=MW4 w=32u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 330 1 0 {name=l41 lab=SUM}
-C {devices/lab_pin.sym} 1440 360 0 0 {name=l42 lab=CODE4}
-C {devices/lab_pin.sym} 1480 390 3 0 {name=l43 lab=L4}
-C {devices/lab_wire.sym} 1480 360 3 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 360 0 0 {name=MLH w=4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1800 330 1 0 {name=l45 lab=LH}
-C {devices/lab_pin.sym} 1760 360 0 0 {name=l46 lab=IREF}
-C {devices/lab_pin.sym} 1800 390 3 0 {name=l47 lab=VSS}
-C {devices/lab_wire.sym} 1800 360 3 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2220 360 0 0 {name=MH0 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2240 330 1 0 {name=l49 lab=SUM}
-C {devices/lab_pin.sym} 2200 360 0 0 {name=l50 lab=CODE0}
-C {devices/lab_pin.sym} 2240 390 3 0 {name=l51 lab=LH}
-C {devices/lab_wire.sym} 2240 360 3 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 360 0 0 {name=MH1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2520 330 1 0 {name=l53 lab=SUM}
-C {devices/lab_pin.sym} 2480 360 0 0 {name=l54 lab=CODE1}
-C {devices/lab_pin.sym} 2520 390 3 0 {name=l55 lab=LH}
-C {devices/lab_wire.sym} 2520 360 3 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 640 0 0 {name=MH2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 610 1 0 {name=l57 lab=SUM}
-C {devices/lab_pin.sym} 480 640 0 0 {name=l58 lab=CODE2}
-C {devices/lab_pin.sym} 520 670 3 0 {name=l59 lab=LH}
-C {devices/lab_wire.sym} 520 640 3 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 640 0 0 {name=MH3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 610 1 0 {name=l61 lab=SUM}
-C {devices/lab_pin.sym} 760 640 0 0 {name=l62 lab=CODE3}
-C {devices/lab_pin.sym} 800 670 3 0 {name=l63 lab=LH}
-C {devices/lab_wire.sym} 800 640 3 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 640 0 0 {name=MH4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1080 610 1 0 {name=l65 lab=SUM}
-C {devices/lab_pin.sym} 1040 640 0 0 {name=l66 lab=CODE4}
-C {devices/lab_pin.sym} 1080 670 3 0 {name=l67 lab=LH}
-C {devices/lab_wire.sym} 1080 640 3 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 640 0 0 {name=MLT w=2.4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1360 610 1 0 {name=l69 lab=LT}
-C {devices/lab_pin.sym} 1320 640 0 0 {name=l70 lab=IREF}
-C {devices/lab_pin.sym} 1360 670 3 0 {name=l71 lab=VSS}
-C {devices/lab_wire.sym} 1360 640 3 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 640 0 0 {name=MT1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1800 610 1 0 {name=l73 lab=SUM}
-C {devices/lab_pin.sym} 1760 640 0 0 {name=l74 lab=CODE1}
-C {devices/lab_pin.sym} 1800 670 3 0 {name=l75 lab=LT}
-C {devices/lab_wire.sym} 1800 640 3 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2060 640 0 0 {name=MT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2080 610 1 0 {name=l77 lab=SUM}
-C {devices/lab_pin.sym} 2040 640 0 0 {name=l78 lab=CODE2}
-C {devices/lab_pin.sym} 2080 670 3 0 {name=l79 lab=LT}
-C {devices/lab_wire.sym} 2080 640 3 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2340 640 0 0 {name=MT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2360 610 1 0 {name=l81 lab=SUM}
-C {devices/lab_pin.sym} 2320 640 0 0 {name=l82 lab=CODE3}
-C {devices/lab_pin.sym} 2360 670 3 0 {name=l83 lab=LT}
-C {devices/lab_wire.sym} 2360 640 3 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=MT4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 870 1 0 {name=l85 lab=SUM}
-C {devices/lab_pin.sym} 480 900 0 0 {name=l86 lab=CODE4}
-C {devices/lab_pin.sym} 520 930 3 0 {name=l87 lab=LT}
-C {devices/lab_wire.sym} 520 900 3 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 900 0 0 {name=MPD w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 780 930 3 0 {name=l89 lab=SUM}
-C {devices/lab_pin.sym} 740 900 0 0 {name=l90 lab=SUM}
-C {devices/lab_pin.sym} 780 870 1 0 {name=l91 lab=VDD}
-C {devices/lab_wire.sym} 780 900 3 1 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MO1 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 930 3 0 {name=l93 lab=ISS1}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l94 lab=SUM}
-C {devices/lab_pin.sym} 1220 870 1 0 {name=l95 lab=VDD}
-C {devices/lab_wire.sym} 1220 900 3 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 900 0 0 {name=MO2 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 930 3 0 {name=l97 lab=ISS2}
-C {devices/lab_pin.sym} 1440 900 0 0 {name=l98 lab=SUM}
-C {devices/lab_pin.sym} 1480 870 1 0 {name=l99 lab=VDD}
-C {devices/lab_wire.sym} 1480 900 3 1 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 900 0 0 {name=MO3 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1740 930 3 0 {name=l101 lab=ISS3}
-C {devices/lab_pin.sym} 1700 900 0 0 {name=l102 lab=SUM}
-C {devices/lab_pin.sym} 1740 870 1 0 {name=l103 lab=VDD}
-C {devices/lab_wire.sym} 1740 900 3 1 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1980 900 0 0 {name=MO4 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2000 930 3 0 {name=l105 lab=ISS4}
-C {devices/lab_pin.sym} 1960 900 0 0 {name=l106 lab=SUM}
-C {devices/lab_pin.sym} 2000 870 1 0 {name=l107 lab=VDD}
-C {devices/lab_wire.sym} 2000 900 3 1 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 900 0 0 {name=MO5 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2260 930 3 0 {name=l109 lab=ISS5}
-C {devices/lab_pin.sym} 2220 900 0 0 {name=l110 lab=SUM}
-C {devices/lab_pin.sym} 2260 870 1 0 {name=l111 lab=VDD}
-C {devices/lab_wire.sym} 2260 900 3 1 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 900 0 0 {name=MO6 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2520 930 3 0 {name=l113 lab=SD}
-C {devices/lab_pin.sym} 2480 900 0 0 {name=l114 lab=SUM}
-C {devices/lab_pin.sym} 2520 870 1 0 {name=l115 lab=VDD}
-C {devices/lab_wire.sym} 2520 900 3 1 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 1220 0 0 {name=MSD w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 1190 1 0 {name=l117 lab=SD}
-C {devices/lab_pin.sym} 440 1220 0 0 {name=l118 lab=SD}
-C {devices/lab_pin.sym} 480 1250 3 0 {name=l119 lab=VSS}
-C {devices/lab_wire.sym} 480 1220 3 1 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1220 0 0 {name=MSI w=1.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1190 1 0 {name=l121 lab=SNKIN}
-C {devices/lab_pin.sym} 780 1220 0 0 {name=l122 lab=SD}
-C {devices/lab_pin.sym} 820 1250 3 0 {name=l123 lab=VSS}
-C {devices/lab_wire.sym} 820 1220 3 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 1220 0 0 {name=MSB w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1240 1190 1 0 {name=l125 lab=SNKBP}
-C {devices/lab_pin.sym} 1200 1220 0 0 {name=l126 lab=SD}
-C {devices/lab_pin.sym} 1240 1250 3 0 {name=l127 lab=VSS}
-C {devices/lab_wire.sym} 1240 1220 3 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 1220 0 0 {name=MSL w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1190 1 0 {name=l129 lab=SNKLP}
-C {devices/lab_pin.sym} 1640 1220 0 0 {name=l130 lab=SD}
-C {devices/lab_pin.sym} 1680 1250 3 0 {name=l131 lab=VSS}
-C {devices/lab_wire.sym} 1680 1220 3 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1220 0 0 {name=MIB w=80u l=16u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1190 1 0 {name=l133 lab=IB}
-C {devices/lab_pin.sym} 2080 1220 0 0 {name=l134 lab=IREF}
-C {devices/lab_pin.sym} 2120 1250 3 0 {name=l135 lab=VSS}
-C {devices/lab_wire.sym} 2120 1220 3 1 {name=l136 lab=VSS}
+T {reference diode,
+ten unit fingers
+for 10 uA} 250 175 0 0 0.25 0.25 {}
+T {bit 0 leg, one
+unit finger, 1 uA} 440 205 0 0 0.25 0.25 {}
+T {bit 0 switch in
+series with ML0} 440 -105 0 0 0.25 0.25 {}
+T {bit 1 leg, two
+unit fingers, 2 uA} 700 205 0 0 0.25 0.25 {}
+T {bit 1 switch in
+series with ML1} 700 -105 0 0 0.25 0.25 {}
+T {bit 2 leg, four
+unit fingers, 4 uA} 960 205 0 0 0.25 0.25 {}
+T {bit 2 switch in
+series with ML2} 960 -105 0 0 0.25 0.25 {}
+T {bit 3 leg, eight
+unit fingers, 8 uA} 1220 205 0 0 0.25 0.25 {}
+T {bit 3 switch in
+series with ML3} 1220 -105 0 0 0.25 0.25 {}
+T {bit 4 leg, 16
+unit fingers, 16 uA} 1480 205 0 0 0.25 0.25 {}
+T {bit 4 switch in
+series with ML4} 1480 -105 0 0 0.25 0.25 {}
+T {half a unit finger,
+0.5 uA whenever the
+filter is on} 1780 205 0 0 0.25 0.25 {}
+T {bit 0 enables MLH} 1760 -105 0 0 0.25 0.25 {}
+T {bit 1 enables MLH} 2040 -105 0 0 0.25 0.25 {}
+T {bit 2 enables MLH} 2320 -105 0 0 0.25 0.25 {}
+T {bit 3 enables MLH} 2600 -105 0 0 0.25 0.25 {}
+T {bit 4 enables MLH} 2880 -105 0 0 0.25 0.25 {}
+T {0.3 of a unit finger,
+0.3 uA more from
+code 2 up} 3180 205 0 0 0.25 0.25 {}
+T {bit 1 enables MLT} 3160 -105 0 0 0.25 0.25 {}
+T {bit 2 enables MLT} 3440 -105 0 0 0.25 0.25 {}
+T {bit 3 enables MLT} 3720 -105 0 0 0.25 0.25 {}
+T {bit 4 enables MLT} 4000 -105 0 0 0.25 0.25 {}
+T {sum diode, 1 to 31 uA.
+Long, so Vov is about
+0.3 V at code 8 and
+the copies match} 1680 -525 0 0 0.25 0.25 {}
+T {I_SS copy 1,
+equal to MPD} 1930 -415 0 0 0.25 0.25 {}
+T {I_SS copy 2,
+equal to MPD} 2190 -415 0 0 0.25 0.25 {}
+T {I_SS copy 3,
+equal to MPD} 2450 -415 0 0 0.25 0.25 {}
+T {I_SS copy 4,
+equal to MPD} 2710 -415 0 0 0.25 0.25 {}
+T {I_SS copy 5,
+equal to MPD} 2970 -415 0 0 0.25 0.25 {}
+T {I_SS copy for
+the DC sinks} 3230 -415 0 0 0.25 0.25 {}
+T {sink diode, as M11
+of the conveyors} 3860 175 0 0 0.25 0.25 {}
+T {takes the Y offset
+of P1 (about 8% of
+I_SS) at VIN} 4120 205 0 0 0.25 0.25 {}
+T {small sink at BP for
+the Y and Z offsets
+of N and its negres} 4420 205 0 0 0.25 0.25 {}
+T {small sink at LP for
+the Y offsets of P3
+and its negres} 4720 205 0 0 0.25 0.25 {}
+T {fixed 10 uA I_B
+for sfbuf} 3540 205 0 0 0.25 0.25 {}
+T {IREF (10 uA) sets the unit leg at 1 uA. The code legs sum into the PMOS diode MPD, so I_SS = (code + 0.8) x 1 uA
+for codes 2 to 31 and 1.5 uA at code 1, copied five times. The legs are 8 um x 16 um unit fingers at about 0.25 V of
+overdrive, so their mismatch stays near 0.5% at code 1.
+The offset legs straighten the code map, because moderate inversion alone leaves code 2 about 10% under 2.5 MHz.
+MLH is on for every code but 0 (its five parallel switches make the OR), and MLT adds 0.3 unit from code 2 up.
+Code 1 keeps the smaller offset, so the bottom of the range stays under 2.5 MHz at the fast cold corner with mismatch.} 40 360 0 0 0.3 0.3 {}
+N 40 -640 1600 -640 {}
+N 1600 -640 1900 -640 {}
+N 1900 -640 2160 -640 {}
+N 2160 -640 2420 -640 {}
+N 2420 -640 2680 -640 {}
+N 2680 -640 2940 -640 {}
+N 2940 -640 3200 -640 {}
+N 40 280 180 280 {}
+N 180 280 420 280 {}
+N 420 280 680 280 {}
+N 680 280 940 280 {}
+N 940 280 1200 280 {}
+N 1200 280 1460 280 {}
+N 1460 280 1740 280 {}
+N 1740 280 3140 280 {}
+N 3140 280 3500 280 {}
+N 3500 280 3780 280 {}
+N 3780 280 4080 280 {}
+N 4080 280 4380 280 {}
+N 4380 280 4680 280 {}
+N 420 -300 680 -300 {}
+N 680 -300 940 -300 {}
+N 940 -300 1200 -300 {}
+N 1200 -300 1460 -300 {}
+N 1460 -300 1600 -300 {}
+N 1600 -300 1740 -300 {}
+N 1740 -300 2020 -300 {}
+N 2020 -300 2300 -300 {}
+N 2300 -300 2580 -300 {}
+N 2580 -300 2860 -300 {}
+N 2860 -300 3140 -300 {}
+N 3140 -300 3420 -300 {}
+N 3420 -300 3700 -300 {}
+N 3700 -300 3980 -300 {}
+N 40 60 180 60 {}
+N 180 60 180 90 {}
+N 180 90 180 130 {}
+N 220 160 240 160 {}
+N 240 90 240 160 {}
+N 180 90 240 90 {}
+N 240 160 380 160 {}
+N 170 160 180 160 {}
+N 170 160 170 190 {}
+N 170 190 180 190 {}
+N 180 190 180 280 {}
+N 420 160 430 160 {}
+N 430 160 430 190 {}
+N 420 190 430 190 {}
+N 420 190 420 280 {}
+N 420 -130 420 130 {}
+N 350 -160 380 -160 {}
+N 420 -160 470 -160 {}
+N 420 -300 420 -190 {}
+N 610 160 640 160 {}
+N 680 160 690 160 {}
+N 690 160 690 190 {}
+N 680 190 690 190 {}
+N 680 190 680 280 {}
+N 680 -130 680 130 {}
+N 610 -160 640 -160 {}
+N 680 -160 730 -160 {}
+N 680 -300 680 -190 {}
+N 870 160 900 160 {}
+N 940 160 950 160 {}
+N 950 160 950 190 {}
+N 940 190 950 190 {}
+N 940 190 940 280 {}
+N 940 -130 940 130 {}
+N 870 -160 900 -160 {}
+N 940 -160 990 -160 {}
+N 940 -300 940 -190 {}
+N 1130 160 1160 160 {}
+N 1200 160 1210 160 {}
+N 1210 160 1210 190 {}
+N 1200 190 1210 190 {}
+N 1200 190 1200 280 {}
+N 1200 -130 1200 130 {}
+N 1130 -160 1160 -160 {}
+N 1200 -160 1250 -160 {}
+N 1200 -300 1200 -190 {}
+N 1390 160 1420 160 {}
+N 1460 160 1470 160 {}
+N 1470 160 1470 190 {}
+N 1460 190 1470 190 {}
+N 1460 190 1460 280 {}
+N 1460 -130 1460 130 {}
+N 1390 -160 1420 -160 {}
+N 1460 -160 1510 -160 {}
+N 1460 -300 1460 -190 {}
+N 1670 160 1700 160 {}
+N 1740 160 1750 160 {}
+N 1750 160 1750 190 {}
+N 1740 190 1750 190 {}
+N 1740 190 1740 280 {}
+N 1740 -40 1740 130 {}
+N 1670 -160 1700 -160 {}
+N 1740 -160 1790 -160 {}
+N 1740 -300 1740 -190 {}
+N 1740 -130 1740 -40 {}
+N 1950 -160 1980 -160 {}
+N 2020 -160 2070 -160 {}
+N 2020 -300 2020 -190 {}
+N 2020 -130 2020 -40 {}
+N 2230 -160 2260 -160 {}
+N 2300 -160 2350 -160 {}
+N 2300 -300 2300 -190 {}
+N 2300 -130 2300 -40 {}
+N 2510 -160 2540 -160 {}
+N 2580 -160 2630 -160 {}
+N 2580 -300 2580 -190 {}
+N 2580 -130 2580 -40 {}
+N 2790 -160 2820 -160 {}
+N 2860 -160 2910 -160 {}
+N 2860 -300 2860 -190 {}
+N 2860 -130 2860 -40 {}
+N 1740 -40 2020 -40 {}
+N 2020 -40 2300 -40 {}
+N 2300 -40 2580 -40 {}
+N 2580 -40 2860 -40 {}
+N 3070 160 3100 160 {}
+N 3140 160 3150 160 {}
+N 3150 160 3150 190 {}
+N 3140 190 3150 190 {}
+N 3140 190 3140 280 {}
+N 3140 -40 3140 130 {}
+N 3070 -160 3100 -160 {}
+N 3140 -160 3190 -160 {}
+N 3140 -300 3140 -190 {}
+N 3140 -130 3140 -40 {}
+N 3350 -160 3380 -160 {}
+N 3420 -160 3470 -160 {}
+N 3420 -300 3420 -190 {}
+N 3420 -130 3420 -40 {}
+N 3630 -160 3660 -160 {}
+N 3700 -160 3750 -160 {}
+N 3700 -300 3700 -190 {}
+N 3700 -130 3700 -40 {}
+N 3910 -160 3940 -160 {}
+N 3980 -160 4030 -160 {}
+N 3980 -300 3980 -190 {}
+N 3980 -130 3980 -40 {}
+N 3140 -40 3420 -40 {}
+N 3420 -40 3700 -40 {}
+N 3700 -40 3980 -40 {}
+N 1600 -640 1600 -570 {}
+N 1590 -540 1600 -540 {}
+N 1590 -570 1590 -540 {}
+N 1590 -570 1600 -570 {}
+N 1600 -510 1600 -460 {}
+N 1600 -460 1600 -300 {}
+N 1640 -540 1660 -540 {}
+N 1660 -540 1660 -460 {}
+N 1600 -460 1660 -460 {}
+N 1660 -540 1860 -540 {}
+N 1900 -640 1900 -570 {}
+N 1900 -540 1910 -540 {}
+N 1910 -570 1910 -540 {}
+N 1900 -570 1910 -570 {}
+N 1900 -510 1900 -440 {}
+N 1900 -440 1940 -440 {}
+N 2090 -540 2120 -540 {}
+N 2160 -640 2160 -570 {}
+N 2160 -540 2170 -540 {}
+N 2170 -570 2170 -540 {}
+N 2160 -570 2170 -570 {}
+N 2160 -510 2160 -440 {}
+N 2160 -440 2200 -440 {}
+N 2350 -540 2380 -540 {}
+N 2420 -640 2420 -570 {}
+N 2420 -540 2430 -540 {}
+N 2430 -570 2430 -540 {}
+N 2420 -570 2430 -570 {}
+N 2420 -510 2420 -440 {}
+N 2420 -440 2460 -440 {}
+N 2610 -540 2640 -540 {}
+N 2680 -640 2680 -570 {}
+N 2680 -540 2690 -540 {}
+N 2690 -570 2690 -540 {}
+N 2680 -570 2690 -570 {}
+N 2680 -510 2680 -440 {}
+N 2680 -440 2720 -440 {}
+N 2870 -540 2900 -540 {}
+N 2940 -640 2940 -570 {}
+N 2940 -540 2950 -540 {}
+N 2950 -570 2950 -540 {}
+N 2940 -570 2950 -570 {}
+N 2940 -510 2940 -440 {}
+N 2940 -440 2980 -440 {}
+N 3130 -540 3160 -540 {}
+N 3200 -640 3200 -570 {}
+N 3200 -540 3210 -540 {}
+N 3210 -570 3210 -540 {}
+N 3200 -570 3210 -570 {}
+N 3200 -510 3200 -440 {}
+N 3200 -440 3240 -440 {}
+N 3430 160 3460 160 {}
+N 3500 160 3510 160 {}
+N 3510 160 3510 190 {}
+N 3500 190 3510 190 {}
+N 3500 190 3500 280 {}
+N 3500 60 3500 130 {}
+N 3500 60 3540 60 {}
+N 3770 160 3780 160 {}
+N 3770 160 3770 190 {}
+N 3770 190 3780 190 {}
+N 3780 190 3780 280 {}
+N 3780 90 3780 130 {}
+N 3780 50 3780 90 {}
+N 3820 160 3840 160 {}
+N 3840 90 3840 160 {}
+N 3780 90 3840 90 {}
+N 3840 160 4040 160 {}
+N 4080 160 4090 160 {}
+N 4090 160 4090 190 {}
+N 4080 190 4090 190 {}
+N 4080 190 4080 280 {}
+N 4080 60 4080 130 {}
+N 4080 60 4120 60 {}
+N 4310 160 4340 160 {}
+N 4380 160 4390 160 {}
+N 4390 160 4390 190 {}
+N 4380 190 4390 190 {}
+N 4380 190 4380 280 {}
+N 4380 60 4380 130 {}
+N 4380 60 4420 60 {}
+N 4610 160 4640 160 {}
+N 4680 160 4690 160 {}
+N 4690 160 4690 190 {}
+N 4680 190 4690 190 {}
+N 4680 190 4680 280 {}
+N 4680 60 4680 130 {}
+N 4680 60 4720 60 {}
+C {devices/iopin.sym} 40 -640 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 40 280 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 40 60 0 0 {name=p3 lab=IREF}
+C {devices/ipin.sym} 40 -260 0 0 {name=p4 lab=CODE4}
+C {devices/ipin.sym} 40 -220 0 0 {name=p5 lab=CODE3}
+C {devices/ipin.sym} 40 -180 0 0 {name=p6 lab=CODE2}
+C {devices/ipin.sym} 40 -140 0 0 {name=p7 lab=CODE1}
+C {devices/ipin.sym} 40 -100 0 0 {name=p8 lab=CODE0}
+C {devices/opin.sym} 1940 -440 0 0 {name=p9 lab=ISS1}
+C {devices/opin.sym} 2200 -440 0 0 {name=p10 lab=ISS2}
+C {devices/opin.sym} 2460 -440 0 0 {name=p11 lab=ISS3}
+C {devices/opin.sym} 2720 -440 0 0 {name=p12 lab=ISS4}
+C {devices/opin.sym} 2980 -440 0 0 {name=p13 lab=ISS5}
+C {devices/opin.sym} 3540 60 0 0 {name=p14 lab=IB}
+C {devices/opin.sym} 4120 60 0 0 {name=p15 lab=SNKIN}
+C {devices/opin.sym} 4420 60 0 0 {name=p16 lab=SNKBP}
+C {devices/opin.sym} 4720 60 0 0 {name=p17 lab=SNKLP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 1 {name=MR w=80u l=16u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 160 0 0 {name=ML0 w=8u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=MW0 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 160 0 0 {name=ML1 w=16u l=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 -160 0 0 {name=MW1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 160 0 0 {name=ML2 w=32u l=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 -160 0 0 {name=MW2 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 160 0 0 {name=ML3 w=64u l=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -160 0 0 {name=MW3 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 160 0 0 {name=ML4 w=128u l=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -160 0 0 {name=MW4 w=32u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 160 0 0 {name=MLH w=4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -160 0 0 {name=MH0 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -160 0 0 {name=MH1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -160 0 0 {name=MH2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 -160 0 0 {name=MH3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 -160 0 0 {name=MH4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 160 0 0 {name=MLT w=2.4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 -160 0 0 {name=MT1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -160 0 0 {name=MT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3680 -160 0 0 {name=MT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3960 -160 0 0 {name=MT4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -540 0 1 {name=MPD w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -540 0 0 {name=MO1 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -540 0 0 {name=MO2 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -540 0 0 {name=MO3 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2660 -540 0 0 {name=MO4 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -540 0 0 {name=MO5 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3180 -540 0 0 {name=MO6 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 160 0 1 {name=MSD w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4060 160 0 0 {name=MSI w=1.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4360 160 0 0 {name=MSB w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4660 160 0 0 {name=MSL w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 160 0 0 {name=MIB w=80u l=16u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_wire.sym} 560 -300 0 0 {name=l1 lab=SUM}
+C {devices/lab_pin.sym} 350 -160 0 0 {name=l2 lab=CODE0}
+C {devices/lab_pin.sym} 470 -160 0 1 {name=l3 lab=VSS}
+C {devices/lab_wire.sym} 420 0 0 0 {name=l4 lab=L0}
+C {devices/lab_pin.sym} 610 160 0 0 {name=l5 lab=IREF}
+C {devices/lab_pin.sym} 610 -160 0 0 {name=l6 lab=CODE1}
+C {devices/lab_pin.sym} 730 -160 0 1 {name=l7 lab=VSS}
+C {devices/lab_wire.sym} 680 0 0 0 {name=l8 lab=L1}
+C {devices/lab_pin.sym} 870 160 0 0 {name=l9 lab=IREF}
+C {devices/lab_pin.sym} 870 -160 0 0 {name=l10 lab=CODE2}
+C {devices/lab_pin.sym} 990 -160 0 1 {name=l11 lab=VSS}
+C {devices/lab_wire.sym} 940 0 0 0 {name=l12 lab=L2}
+C {devices/lab_pin.sym} 1130 160 0 0 {name=l13 lab=IREF}
+C {devices/lab_pin.sym} 1130 -160 0 0 {name=l14 lab=CODE3}
+C {devices/lab_pin.sym} 1250 -160 0 1 {name=l15 lab=VSS}
+C {devices/lab_wire.sym} 1200 0 0 0 {name=l16 lab=L3}
+C {devices/lab_pin.sym} 1390 160 0 0 {name=l17 lab=IREF}
+C {devices/lab_pin.sym} 1390 -160 0 0 {name=l18 lab=CODE4}
+C {devices/lab_pin.sym} 1510 -160 0 1 {name=l19 lab=VSS}
+C {devices/lab_wire.sym} 1460 0 0 0 {name=l20 lab=L4}
+C {devices/lab_pin.sym} 1670 160 0 0 {name=l21 lab=IREF}
+C {devices/lab_wire.sym} 1900 -40 0 0 {name=l22 lab=LH}
+C {devices/lab_pin.sym} 1670 -160 0 0 {name=l23 lab=CODE0}
+C {devices/lab_pin.sym} 1790 -160 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 1950 -160 0 0 {name=l25 lab=CODE1}
+C {devices/lab_pin.sym} 2070 -160 0 1 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 2230 -160 0 0 {name=l27 lab=CODE2}
+C {devices/lab_pin.sym} 2350 -160 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 2510 -160 0 0 {name=l29 lab=CODE3}
+C {devices/lab_pin.sym} 2630 -160 0 1 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 2790 -160 0 0 {name=l31 lab=CODE4}
+C {devices/lab_pin.sym} 2910 -160 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 3070 160 0 0 {name=l33 lab=IREF}
+C {devices/lab_wire.sym} 3300 -40 0 0 {name=l34 lab=LT}
+C {devices/lab_pin.sym} 3070 -160 0 0 {name=l35 lab=CODE1}
+C {devices/lab_pin.sym} 3190 -160 0 1 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 3350 -160 0 0 {name=l37 lab=CODE2}
+C {devices/lab_pin.sym} 3470 -160 0 1 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 3630 -160 0 0 {name=l39 lab=CODE3}
+C {devices/lab_pin.sym} 3750 -160 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 3910 -160 0 0 {name=l41 lab=CODE4}
+C {devices/lab_pin.sym} 4030 -160 0 1 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 2090 -540 0 0 {name=l43 lab=SUM}
+C {devices/lab_pin.sym} 2350 -540 0 0 {name=l44 lab=SUM}
+C {devices/lab_pin.sym} 2610 -540 0 0 {name=l45 lab=SUM}
+C {devices/lab_pin.sym} 2870 -540 0 0 {name=l46 lab=SUM}
+C {devices/lab_pin.sym} 3130 -540 0 0 {name=l47 lab=SUM}
+C {devices/lab_pin.sym} 3240 -440 0 1 {name=l48 lab=SD}
+C {devices/lab_pin.sym} 3430 160 0 0 {name=l49 lab=IREF}
+C {devices/lab_pin.sym} 3780 50 0 0 {name=l50 lab=SD}
+C {devices/lab_pin.sym} 4310 160 0 0 {name=l51 lab=SD}
+C {devices/lab_pin.sym} 4610 160 0 0 {name=l52 lab=SD}

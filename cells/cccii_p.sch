@@ -4,121 +4,184 @@ K {}
 V {}
 S {}
 E {}
-T {cccii_p} 0 -200 0 0 0.6 0.6 {}
-T {Written by cells/schematic.py from cells/conveyor.py. Edit the table, not this file.} 0 -140 0 0 0.3 0.3 {}
-T {I_SS diode; 152 um2 of gate so the copies match to
-about 1% at code 1, Vov near 0.15 V at code 8} 417 160 0 0 0.25 0.25 {layer=4}
-T {sinks I_SS from the PMOS half of the loop; Vdsat
-under 0.15 V at code 8} 857 160 0 0 0.25 0.25 {layer=4}
-T {feeds I_SS to the PMOS bias diode} 1277 160 0 0 0.25 0.25 {layer=4}
-T {PMOS bias diode, wide for low Vdsat in M10, long
-for matching} 1588 160 0 0 0.25 0.25 {layer=4}
-T {sources I_SS into the NMOS half of the loop; keeps
-0.6 V at ss_hot code 31} 2008 160 0 0 0.25 0.25 {layer=4}
-T {loop diode, Vov about 0.17 V at code 8; body on
-source in an isolated p-well} 408 480 0 0 0.25 0.25 {layer=4}
-T {loop diode, three times M1 so that Kp matches Kn
-and the loop stays class AB symmetric} 828 480 0 0 0.25 0.25 {layer=4}
-T {X follower, equal to M1 so that Vx = Vy at I_SS;
-gm2 + gm4 sets 1/Rx} 1248 480 0 0 0.25 0.25 {layer=4}
-T {X follower, equal to M3} 1668 480 0 0 0.25 0.25 {layer=4}
-T {isolated p-well of M1, its ring on VDD} 1917 480 0 0 0.25 0.25 {layer=4}
-T {isolated p-well of M2, its ring on VDD} 2277 480 0 0 0.25 0.25 {layer=4}
-T {output mirror diode, Vov near 0.18 V at code 8, so
-M2 keeps Vdsat at ss_hot code 31} 408 760 0 0 0.25 0.25 {layer=4}
-T {output mirror diode, Vov near 0.18 V at code 8,
-headroom for M4} 848 760 0 0 0.25 0.25 {layer=4}
-T {copies M2's current to Z, 1:1} 1268 760 0 0 0.25 0.25 {layer=4}
-T {copies M4's current to Z, 1:1; with M6 sets Rz
-near 1 MOhm at code 8} 1568 760 0 0 0.25 0.25 {layer=4}
-T {estimated wire load on Y} 1980 760 0 0 0.25 0.25 {layer=4}
-T {estimated wire load on X} 2240 760 0 0 0.25 0.25 {layer=4}
-T {estimated wire load on Z} 2500 760 0 0 0.25 0.25 {layer=4}
-C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=Y}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=X}
-C {devices/opin.sym} 0 160 0 0 {name=p5 lab=Z}
-C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=ISS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 80 0 0 {name=M11 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 50 1 0 {name=l1 lab=ISS}
-C {devices/lab_pin.sym} 460 80 0 0 {name=l2 lab=ISS}
-C {devices/lab_pin.sym} 500 110 3 0 {name=l3 lab=VSS}
-C {devices/lab_wire.sym} 500 80 3 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 80 0 0 {name=M12 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 940 50 1 0 {name=l5 lab=G3}
-C {devices/lab_pin.sym} 900 80 0 0 {name=l6 lab=ISS}
-C {devices/lab_pin.sym} 940 110 3 0 {name=l7 lab=VSS}
-C {devices/lab_wire.sym} 940 80 3 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 80 0 0 {name=M13 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1360 50 1 0 {name=l9 lab=P9}
-C {devices/lab_pin.sym} 1320 80 0 0 {name=l10 lab=ISS}
-C {devices/lab_pin.sym} 1360 110 3 0 {name=l11 lab=VSS}
-C {devices/lab_wire.sym} 1360 80 3 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 80 0 0 {name=M9 w=108u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1660 110 3 0 {name=l13 lab=P9}
-C {devices/lab_pin.sym} 1620 80 0 0 {name=l14 lab=P9}
-C {devices/lab_pin.sym} 1660 50 1 0 {name=l15 lab=VDD}
-C {devices/lab_wire.sym} 1660 80 3 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2060 80 0 0 {name=M10 w=108u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2080 110 3 0 {name=l17 lab=G1}
-C {devices/lab_pin.sym} 2040 80 0 0 {name=l18 lab=P9}
-C {devices/lab_pin.sym} 2080 50 1 0 {name=l19 lab=VDD}
-C {devices/lab_wire.sym} 2080 80 3 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 360 0 0 {name=M1 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 330 1 0 {name=l21 lab=G1}
-C {devices/lab_pin.sym} 440 360 0 0 {name=l22 lab=G1}
-C {devices/lab_pin.sym} 480 390 3 0 {name=l23 lab=Y}
-C {devices/lab_wire.sym} 480 360 3 1 {name=l24 lab=Y}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 360 0 0 {name=M3 w=21u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 900 390 3 0 {name=l25 lab=G3}
-C {devices/lab_pin.sym} 860 360 0 0 {name=l26 lab=G3}
-C {devices/lab_pin.sym} 900 330 1 0 {name=l27 lab=Y}
-C {devices/lab_wire.sym} 900 360 3 1 {name=l28 lab=Y}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 360 0 0 {name=M2 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 330 1 0 {name=l29 lab=D2}
-C {devices/lab_pin.sym} 1280 360 0 0 {name=l30 lab=G1}
-C {devices/lab_pin.sym} 1320 390 3 0 {name=l31 lab=X}
-C {devices/lab_wire.sym} 1320 360 3 1 {name=l32 lab=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 360 0 0 {name=M4 w=21u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1740 390 3 0 {name=l33 lab=D4}
-C {devices/lab_pin.sym} 1700 360 0 0 {name=l34 lab=G3}
-C {devices/lab_pin.sym} 1740 330 1 0 {name=l35 lab=X}
-C {devices/lab_wire.sym} 1740 360 3 1 {name=l36 lab=X}
-C {sg13g2_pr/isolbox.sym} 1960 360 0 0 {name=DW1 w=10u l=6u model=isolbox spiceprefix=X}
-C {devices/lab_pin.sym} 1960 300 1 0 {name=l37 lab=Y}
-C {devices/lab_pin.sym} 1960 360 0 0 {name=l38 lab=VDD}
-C {devices/lab_pin.sym} 1960 420 3 0 {name=l39 lab=VSS}
-C {sg13g2_pr/isolbox.sym} 2320 360 0 0 {name=DW2 w=10u l=6u model=isolbox spiceprefix=X}
-C {devices/lab_pin.sym} 2320 300 1 0 {name=l40 lab=X}
-C {devices/lab_pin.sym} 2320 360 0 0 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 2320 420 3 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 680 0 0 {name=M5 w=20u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 710 3 0 {name=l43 lab=D2}
-C {devices/lab_pin.sym} 440 680 0 0 {name=l44 lab=D2}
-C {devices/lab_pin.sym} 480 650 1 0 {name=l45 lab=VDD}
-C {devices/lab_wire.sym} 480 680 3 1 {name=l46 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 680 0 0 {name=M7 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 650 1 0 {name=l47 lab=D4}
-C {devices/lab_pin.sym} 880 680 0 0 {name=l48 lab=D4}
-C {devices/lab_pin.sym} 920 710 3 0 {name=l49 lab=VSS}
-C {devices/lab_wire.sym} 920 680 3 1 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 680 0 0 {name=M6 w=20u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1340 710 3 0 {name=l51 lab=Z}
-C {devices/lab_pin.sym} 1300 680 0 0 {name=l52 lab=D2}
-C {devices/lab_pin.sym} 1340 650 1 0 {name=l53 lab=VDD}
-C {devices/lab_wire.sym} 1340 680 3 1 {name=l54 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 680 0 0 {name=M8 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1640 650 1 0 {name=l55 lab=Z}
-C {devices/lab_pin.sym} 1600 680 0 0 {name=l56 lab=D4}
-C {devices/lab_pin.sym} 1640 710 3 0 {name=l57 lab=VSS}
-C {devices/lab_wire.sym} 1640 680 3 1 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 680 0 0 {name=CW1 C=15f model=cparasitic spiceprefix=X}
-C {devices/lab_pin.sym} 2000 650 1 0 {name=l59 lab=Y}
-C {devices/lab_pin.sym} 2000 710 3 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2260 680 0 0 {name=CW2 C=15f model=cparasitic spiceprefix=X}
-C {devices/lab_pin.sym} 2260 650 1 0 {name=l61 lab=X}
-C {devices/lab_pin.sym} 2260 710 3 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 680 0 0 {name=CW3 C=15f model=cparasitic spiceprefix=X}
-C {devices/lab_pin.sym} 2520 650 1 0 {name=l63 lab=Z}
-C {devices/lab_pin.sym} 2520 710 3 0 {name=l64 lab=VSS}
+T {I_SS diode, 152 um2 of gate so the
+copies match to 1% at code 1, Vov
+about 0.15 V at code 8} 260 215 0 0 0.25 0.25 {}
+T {sinks I_SS from M3, Vdsat under
+0.15 V at code 8} 1080 245 0 0 0.25 0.25 {}
+T {feeds I_SS to M9} 620 245 0 0 0.25 0.25 {}
+T {bias diode, wide for low Vdsat
+in M10, long for matching} 660 -405 0 0 0.25 0.25 {}
+T {sources I_SS into M1, keeps
+0.6 V at ss_hot code 31} 1110 -455 0 0 0.25 0.25 {}
+T {loop diode, Vov about 0.17 V
+at code 8} 1100 -225 0 0 0.25 0.25 {}
+T {loop diode, 3x M1 so that Kp
+matches Kn and the loop stays
+class AB symmetric} 1100 15 0 0 0.25 0.25 {}
+T {X follower equal to M1, so Vx = Vy
+at I_SS. gm2 + gm4 sets 1/Rx} 1520 -275 0 0 0.25 0.25 {}
+T {X follower equal to M3} 1440 40 0 0 0.25 0.25 {}
+T {p-well of M1,
+ring on VDD} 820 40 0 0 0.25 0.25 {}
+T {p-well of M2,
+ring on VDD} 1500 -200 0 0 0.25 0.25 {}
+T {mirror diode, Vov about 0.18 V at
+code 8, so M2 keeps its Vdsat at
+ss_hot code 31} 1500 -405 0 0 0.25 0.25 {}
+T {mirror diode, Vov about 0.18 V
+at code 8, headroom for M4} 1500 215 0 0 0.25 0.25 {}
+T {M2's current to Z, 1:1} 2050 -455 0 0 0.25 0.25 {}
+T {M4's current to Z, 1:1. With M6
+sets Rz near 1 MOhm at code 8} 2070 215 0 0 0.25 0.25 {}
+T {estimated wire load on Y} 700 -165 0 0 0.25 0.25 {}
+T {estimated wire load on X} 1640 -25 0 0 0.25 0.25 {}
+T {estimated wire load on Z} 2000 -25 0 0 0.25 0.25 {}
+T {Translinear CCCII+ with one Z output. I_SS is 1 uA a code step (8 uA at code 8).
+M1 and M2 sit in isolated p-wells with their bodies on their sources, so the stack
+above VREF has no body effect and VREF can stay at VDD/2.} 40 400 0 0 0.3 0.3 {}
+N 40 -520 580 -520 {}
+N 580 -520 1020 -520 {}
+N 1020 -520 1420 -520 {}
+N 1420 -520 1980 -520 {}
+N 40 320 180 320 {}
+N 180 320 580 320 {}
+N 580 320 1020 320 {}
+N 1020 320 1420 320 {}
+N 1420 320 1980 320 {}
+N 40 100 180 100 {}
+N 180 100 180 140 {}
+N 180 140 180 170 {}
+N 220 200 240 200 {}
+N 240 140 240 200 {}
+N 180 140 240 140 {}
+N 240 200 540 200 {}
+N 170 200 180 200 {}
+N 170 200 170 230 {}
+N 170 230 180 230 {}
+N 180 230 180 320 {}
+N 580 200 590 200 {}
+N 590 200 590 230 {}
+N 580 230 590 230 {}
+N 580 230 580 320 {}
+N 580 -390 580 -340 {}
+N 580 -340 580 170 {}
+N 580 -520 580 -450 {}
+N 570 -420 580 -420 {}
+N 570 -450 570 -420 {}
+N 570 -450 580 -450 {}
+N 620 -420 640 -420 {}
+N 640 -420 640 -340 {}
+N 580 -340 640 -340 {}
+N 640 -420 980 -420 {}
+N 1020 -520 1020 -450 {}
+N 1020 -420 1030 -420 {}
+N 1030 -450 1030 -420 {}
+N 1020 -450 1030 -450 {}
+N 1020 -390 1020 -330 {}
+N 1020 -330 1020 -270 {}
+N 1060 -240 1080 -240 {}
+N 1080 -330 1080 -240 {}
+N 1020 -330 1080 -330 {}
+N 1080 -240 1380 -240 {}
+N 1010 -240 1020 -240 {}
+N 1010 -240 1010 -210 {}
+N 1010 -210 1020 -210 {}
+N 1020 -210 1020 -120 {}
+N 1020 -120 1020 -30 {}
+N 1010 0 1020 0 {}
+N 1010 -30 1010 0 {}
+N 1010 -30 1020 -30 {}
+N 1060 0 1080 0 {}
+N 1080 0 1080 100 {}
+N 1020 100 1080 100 {}
+N 1080 0 1380 0 {}
+N 1020 30 1020 100 {}
+N 1020 100 1020 170 {}
+N 1020 200 1030 200 {}
+N 1030 200 1030 230 {}
+N 1020 230 1030 230 {}
+N 1020 230 1020 320 {}
+N 940 200 980 200 {}
+N 720 -120 1020 -120 {}
+N 860 -60 900 -60 {}
+N 1420 -240 1430 -240 {}
+N 1430 -240 1430 -210 {}
+N 1420 -210 1430 -210 {}
+N 1420 -210 1420 -120 {}
+N 1420 -120 1420 -30 {}
+N 1420 0 1430 0 {}
+N 1430 -30 1430 0 {}
+N 1420 -30 1430 -30 {}
+N 1420 -120 1760 -120 {}
+N 1520 -60 1560 -60 {}
+N 1420 -390 1420 -340 {}
+N 1420 -340 1420 -270 {}
+N 1420 -520 1420 -450 {}
+N 1410 -420 1420 -420 {}
+N 1410 -450 1410 -420 {}
+N 1410 -450 1420 -450 {}
+N 1460 -420 1480 -420 {}
+N 1480 -420 1480 -340 {}
+N 1420 -340 1480 -340 {}
+N 1480 -420 1940 -420 {}
+N 1420 30 1420 120 {}
+N 1420 120 1420 170 {}
+N 1460 200 1480 200 {}
+N 1480 120 1480 200 {}
+N 1420 120 1480 120 {}
+N 1480 200 1940 200 {}
+N 1410 200 1420 200 {}
+N 1410 200 1410 230 {}
+N 1410 230 1420 230 {}
+N 1420 230 1420 320 {}
+N 1980 -520 1980 -450 {}
+N 1980 -420 1990 -420 {}
+N 1990 -450 1990 -420 {}
+N 1980 -450 1990 -450 {}
+N 1980 -390 1980 -120 {}
+N 1980 -120 1980 170 {}
+N 1980 200 1990 200 {}
+N 1990 200 1990 230 {}
+N 1980 230 1990 230 {}
+N 1980 230 1980 320 {}
+N 1980 -120 2200 -120 {}
+C {devices/iopin.sym} 40 -520 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 40 320 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 40 -120 0 0 {name=p3 lab=Y}
+C {devices/iopin.sym} 2200 40 0 0 {name=p4 lab=X}
+C {devices/opin.sym} 2200 -120 0 0 {name=p5 lab=Z}
+C {devices/ipin.sym} 40 100 0 0 {name=p6 lab=ISS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 1 {name=M11 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M12 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=M13 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -420 0 1 {name=M9 w=108u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -420 0 0 {name=M10 w=108u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -240 0 1 {name=M1 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 1 {name=M3 w=21u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -240 0 0 {name=M2 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=M4 w=21u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 900 -60 0 0 {name=DW1 w=10u l=6u model=isolbox spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1560 -60 0 0 {name=DW2 w=10u l=6u model=isolbox spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -420 0 1 {name=M5 w=20u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 1 {name=M7 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -420 0 0 {name=M6 w=20u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 200 0 0 {name=M8 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 -90 0 0 {name=CW1 C=15f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1680 -90 0 0 {name=CW2 C=15f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 -90 0 0 {name=CW3 C=15f model=cparasitic spiceprefix=X}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l1 lab=ISS}
+C {devices/lab_pin.sym} 720 -120 0 0 {name=l2 lab=Y}
+C {devices/lab_pin.sym} 860 -60 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 900 0 0 0 {name=l4 lab=VSS}
+C {devices/lab_pin.sym} 760 -60 0 0 {name=l5 lab=VSS}
+C {devices/lab_pin.sym} 1760 -120 0 1 {name=l6 lab=X}
+C {devices/lab_pin.sym} 1520 -60 0 0 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 1560 0 0 0 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 1680 -60 0 0 {name=l9 lab=VSS}
+C {devices/lab_pin.sym} 2080 -60 0 0 {name=l10 lab=VSS}
+C {devices/lab_wire.sym} 1050 -330 0 0 {name=l11 lab=G1}
+C {devices/lab_wire.sym} 1050 100 0 0 {name=l12 lab=G3}
+C {devices/lab_wire.sym} 610 -340 0 0 {name=l13 lab=P9}
+C {devices/lab_wire.sym} 1450 -340 0 0 {name=l14 lab=D2}
+C {devices/lab_wire.sym} 1450 120 0 0 {name=l15 lab=D4}

@@ -145,8 +145,8 @@ netlist, and `make picture` redraws `doc/integ_layout.png`. `make bode BLOCK=int
 TEMP=0` prints G0, the unity-gain frequency, the phase there and the band within 5 deg of -90
 for codes 2, 8 and 18. The longer runs outside CI are `make mc` (every bench over 30
 fixed-seed samples, `SEED` and `SAMPLES` to change them), `make crossings` and `make
-phase-sweep`; `scripts/plot_curves.py` draws the curves and needs matplotlib. `make netlist` builds the leaf netlists into `build/` from the schematics,
-which `cells/schematic.py` writes from the device tables in `cells/*.py`. The kit's MOS
+phase-sweep`; `scripts/plot_curves.py` draws the curves and needs matplotlib. `make netlist` builds the leaf netlists into `build/` from the schematics in
+`cells/`, drawn in xschem with the reason for each size written beside its device. The kit's MOS
 models compute junction areas and perimeters from w and ng when a netlist gives none, so
 the schematics carry none.
 
