@@ -15,7 +15,7 @@ STAMP := $(BUILD_DIR)/schematics.stamp
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: netlist netlists drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check datasheet
+.PHONY: netlist netlists drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check datasheet datasheet-runs
 .DELETE_ON_ERROR:
 
 # SCHEMATICS
@@ -155,5 +155,13 @@ pex: lvs $(DRAWN)
 picture: $(GDS)
 	klayout -zz -rd gds=$(GDS) -rd png=doc/integ_layout.png -r scripts/layout_png.py
 
-model-check datasheet:
+# DATA SHEET
+# The runs write the records in doc/data, and the data sheet is drawn from those records alone.
+datasheet-runs: netlist drawn
+	$(PYTHON) scripts/datasheet_runs.py --jobs $(JOBS)
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py
+
+model-check:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

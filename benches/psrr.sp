@@ -1,0 +1,47 @@
+Abalune supply rejection from VDD to VOUT, code nearest 5 MHz
+
+.param code=8
+.include supply.inc
+.include ../spice/abalune.spice
+.include ../spice/integ.spice
+.include ../spice/integn.spice
+
+* TEST SOURCE, AC-GROUNDED
+vsource source 0 dc {vdd/2} ac 1
+rsource source vin 1k
+
+xdut vdd 0 vin vout vref iref code4 code3 code2 code1 code0 abalune
+cload vout 0 2p
+
+.control
+set num_threads=1
+.include nearest.inc
+let psrr_1mhz_db = 1e30
+let psrr_5mhz_db = 1e30
+let psrr_10mhz_db = 1e30
+alterparam code = $&nearest_code
+reset
+
+* SIGNAL GAIN FROM THE SOURCE
+save vout
+ac dec 50 10k 50meg
+write psrr_signal.raw v(vout)
+destroy all
+
+* SUPPLY GAIN
+* Only VDD carries the AC. VREF, IREF and the code bits keep their DC values, because the
+* host is taken to hold them still.
+alter vsource acmag = 0
+alter vdd acmag = 1
+save vout
+ac dec 50 10k 50meg
+write psrr_supply.raw v(vout)
+let rejection = -db(v(vout))
+meas ac psrr_1mhz_db find rejection at=1meg
+meas ac psrr_5mhz_db find rejection at=5meg
+meas ac psrr_10mhz_db find rejection at=10meg
+destroy all
+if psrr_1mhz_db >= 1e30 or psrr_5mhz_db >= 1e30 or psrr_10mhz_db >= 1e30
+  echo "Error: supply rejection at 1, 5 or 10 MHz missing"
+end
+.endc
