@@ -183,9 +183,10 @@ signoff run named in ``README.md`` unless a row says otherwise.
      - The isolated p-wells conduct when VREF or VIN rises before VDD (about 1.2 mA from
        VREF into VDD at VDD = 0).
      - risk
-     - Not built yet. Absolute maximum ratings for VREF and VIN in the data sheet, and a
-       start-up run with VREF leading VDD.
-     - The data sheet and that start-up run, pending with the data sheet.
+     - VREF and VIN are rated at most VDD + 0.3 V in the data sheet, with the reason, and a
+       start-up run with VREF up 10 us before VDD records the current it draws.
+     - ``datasheet.md`` (absolute maximum ratings and the start-up with VREF leading VDD,
+       bench ``start_vref`` at the five corners). Recorded, gates nothing.
 
 Review of the tracking zero
 ---------------------------
@@ -232,7 +233,7 @@ five corners. Findings that held:
      - Each rzero draws up to about 9 uA from VREF at code 31, twice the first estimate.
      - minor
      - The VREF load current against code goes in the data sheet.
-     - The data sheet, pending.
+     - ``datasheet.md`` (bench ``power_code``, codes 1 to 31 at the five corners). Recorded.
    * - Z6
      - The zero moves the code map: typ_f18 rose toward its 7.875 MHz limit with one trial
        sizing.

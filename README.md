@@ -90,7 +90,9 @@ that run, drawn by `scripts/plot_curves.py`.
 
 Records of the runs outside CI: `doc/phase_sweep.md` (integ's phase error at every code and
 corner, within 1.02 deg on the extracted core), `doc/mc.md` (30-sample mismatch set) and
-`doc/crossings.md` (the crossings of supply, temperature and passives).
+`doc/crossings.md` (the crossings of supply, temperature and passives). The data sheet,
+`doc/datasheet.md`, adds noise, supply rejection, HD3 against level, power and VREF current
+against code and a start-up with VREF up before VDD.
 
 ## Drawn core
 
@@ -145,7 +147,10 @@ netlist, and `make picture` redraws `doc/integ_layout.png`. `make bode BLOCK=int
 TEMP=0` prints G0, the unity-gain frequency, the phase there and the band within 5 deg of -90
 for codes 2, 8 and 18. The longer runs outside CI are `make mc` (every bench over 30
 fixed-seed samples, `SEED` and `SAMPLES` to change them), `make crossings` and `make
-phase-sweep`; `scripts/plot_curves.py` draws the curves and needs matplotlib. `make netlist` builds the leaf netlists into `build/` from the schematics,
+phase-sweep`; `scripts/plot_curves.py` draws the curves and needs matplotlib. `make
+datasheet-runs` runs the benches of `runs/datasheet.toml` and writes their records in
+`doc/data`, and `make datasheet` draws `doc/datasheet.md` and its curves from those records
+alone (matplotlib too). `make netlist` builds the leaf netlists into `build/` from the schematics,
 which `cells/schematic.py` writes from the device tables in `cells/*.py`. The kit's MOS
 models compute junction areas and perimeters from w and ng when a netlist gives none, so
 the schematics carry none.
