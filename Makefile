@@ -14,7 +14,7 @@ space := $(empty) $(empty)
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: netlist drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet
+.PHONY: netlist drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet datasheet-runs
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -171,5 +171,10 @@ model-curves: netlist drawn
 	$(PYTHON) scripts/model_bench.py --by "make model-curves" --collect doc/data/tuning.csv \
 		$(foreach corner,$(CORNERS),$(BUILD_DIR)/model_curves/spec/model/$(corner)/tuning.csv)
 
+# DATA SHEET
+# The runs write the records in doc/data, and the data sheet is drawn from those records alone.
+datasheet-runs: netlist drawn
+	$(PYTHON) scripts/datasheet_runs.py --jobs $(JOBS)
+
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+	$(PYTHON) scripts/datasheet.py
