@@ -82,7 +82,7 @@ RECORDS = {
     "burst": {"time_us": number, "vin_v": number, "vout_v": number},
     "figures": {"bench": nonempty, "corner": nonempty, "name": nonempty, "value": number},
     "signoff_values": {"row": nonempty, "where": nonempty, "value": number, "unit": optional_text, "netlist": nonempty},
-    "tuning": {"corner": nonempty, "code": code, "source": choice("model", "transistors"), "f0_mhz": positive},
+    "tuning": {"corner": nonempty, "code": code, "source": choice("model", "transistors"), "f0_mhz": positive, "q": positive},
 }
 
 
