@@ -132,6 +132,18 @@ The drawn core adds about 0.5 deg of lag at every code, mostly from about 65 fF 
 P1's G1, G3, D2 and D4. rzero_bp's triode (152 um) was set on the extracted netlist, so the
 drawn core sits at -90 deg at typical and the schematic leads by 0.5 deg.
 
+## Model
+
+`model/cccii.va` is a small-signal Verilog-A model of the conveyors, compiled by OpenVAF:
+Rx follows the EKV transconductance of the X followers against I_SS, and each output (Z, ZA,
+ZB) has its own current gain, mirror pole, Rz and Cz. The `model` bench fits every parameter
+to block runs at the corner that it judges, runs the model filter at all 31 codes and the
+transistor filter at codes 2, 8 and 18, and prints the worst error of the model's centre
+frequency (row model_f0) and its least step from one code to the next (project row
+model_step). `doc/model.md` gives the equations, the fits and the comparison with a 31-code
+transistor sweep. `make model-check CORNER=ss_hot` prints the whole tuning curve at one
+corner.
+
 ## Use
 
 Two commands do all the set-up and checking:
@@ -143,7 +155,9 @@ make test    # netlists from xschem, pytest, then signoff run on each configurat
 
 `make layout` draws integ into `build/layout/integ.gds`, `make lvs` checks it against the
 schematic, `make pex` extracts it and prints the integ bench at typical on the extracted
-netlist, and `make picture` redraws `doc/integ_layout.png`. `make bode BLOCK=integ CORNER=ss
+netlist, and `make picture` redraws `doc/integ_layout.png`. `make model-sweep` runs the model beside
+a 31-code transistor sweep at tt, ff_cold and ss_hot, and `make model-curves` writes the
+model's curve at the five corners for the data sheet. `make bode BLOCK=integ CORNER=ss
 TEMP=0` prints G0, the unity-gain frequency, the phase there and the band within 5 deg of -90
 for codes 2, 8 and 18. The longer runs outside CI are `make mc` (every bench over 30
 fixed-seed samples, `SEED` and `SAMPLES` to change them), `make crossings` and `make
