@@ -176,12 +176,16 @@ signoff run named in ``README.md`` unless a row says otherwise.
      - A model built from Rx, Rz, Cz and one mirror pole misses model_f0 by 6.4% at code 2,
        because N's ZA and ZB current gains are not 1.
      - fails model_f0
-     - Not built yet. The Verilog-A model takes each output's current gain from the block
-       runs at its corner.
-     - ``model_f0``, pending with the model.
+     - The Verilog-A model takes each output's current gain, pole, Rz and Cz from block runs
+       at its corner, and P1's gain and pole from the drawn core as extracted
+       (``model.md``).
+     - ``model_f0`` at the five corners in the ``.ci/run`` of commit CIRUN: worst 0.58%
+       (ss_cold). The 31-code sweep of ``make model-sweep``: worst 1.98% at code 31, ss_hot.
+       Met.
    * - C5
      - The isolated p-wells conduct when VREF or VIN rises before VDD (about 1.2 mA from
-       VREF into VDD at VDD = 0).
+       VREF into VDD at VDD = 0 by hand; 2.9 to 5.8 mA in the start-up run, with the
+       benches' 100 Ohm VREF source).
      - risk
      - VREF and VIN are rated at most VDD + 0.3 V in the data sheet, with the reason, and a
        start-up run with VREF up 10 us before VDD records the current it draws.
@@ -242,6 +246,47 @@ five corners. Findings that held:
      - ``typ_f18`` and ``typ_f18_mc``. Met.
 
 Checked and found sound by that reviewer: MT stays linear at 200 mVpp (HD3 unchanged), Ron
-follows the square-root law within 3% from code 1 to 8, no junction conducts at code 0 or
-with VREF up before VDD, Ron mismatch costs at most 0.06 deg, and MT adds no flicker noise
+follows the square-root law within 3% from code 1 to 8, no junction of rzero conducts at code 0
+or with VREF up before VDD, Ron mismatch costs at most 0.06 deg, and MT adds no flicker noise
 because it carries no DC current.
+
+Findings of the data sheet and the drawn schematics
+---------------------------------------------------
+
+Running the data-sheet benches and drawing the leaf schematics in xschem raised three more
+findings. They were not reviewed by anyone outside the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - D1
+     - The kit's xschem check flags devices outside the range it allows for sg13_hv (finger
+       width up to 10 um, length up to 10 um): the conveyors' M9, M10 (13.5 um fingers) and
+       M3, M4 (10.5 um), r0bank MS4 (16 um), rzero MD (10.5 um), sfbuf MB1, MB2 and MF
+       (12 um), bmirror MPD and MO1 to MO6 (13 um), and bmirror's 16 um long legs, MR and MIB.
+       The models are used there without data that backs them.
+     - risk
+     - Open. Wide fingers can be split into more fingers at the same W and L, which moves
+       the drawn core, the mismatch draws and the code map, so it was not done in this
+       release. The 16 um legs carry the code map's matching (C1) and need a new leg design.
+     - None yet.
+   * - D2
+     - The kit's process specification rates the thick-oxide MOS for VGS up to 3.3 V, and the
+       specification of this filter runs to 3.6 V with the code switches at 0.45 um.
+     - risk
+     - The data sheet states VDD at most 3.6 V with no margin and names the kit's rating.
+     - ``datasheet.md``, absolute maximum ratings. Open.
+   * - D3
+     - ``benches/nearest.inc`` picks the code nearest 5 MHz under each bench's own drive, so
+       at ff_hot near5 (transducer at VIN) judges code 7 while hd3 (1 kOhm at VIN) judges
+       code 8.
+     - minor
+     - None. Each row is judged at the code that its own drive centres nearest 5 MHz.
+     - near5 and hd3 rows. Recorded.
+

@@ -69,20 +69,20 @@ transistor points beside their codes.
 ## Agreement
 
 `make model-sweep` runs the transistor filter at all 31 codes beside the model, at typical
-and at the two extreme corners of the tuning range. The record is `doc/data/model_sweep.csv`;
-this table comes from the run at commit b21c5ab.
+and at the two extreme corners of the tuning range. The record is `doc/data/model_sweep.csv`,
+and this table comes from its run (the commit is named in its first line).
 
 | Corner | Codes 2, 8, 18 (model_f0) | Worst at any code | Q at code 8, model / transistors |
 |---|---|---|---|
-| tt | 0.33% | 0.63% (code 31) | 1.89 / 1.99 |
-| ff_cold | 0.56% | 1.47% (code 31) | 1.98 / 2.10 |
-| ss_hot | 0.29% | 2.00% (code 31) | 1.82 / 1.90 |
+| tt | 0.35% | 0.64% (code 31) | 1.89 / 1.99 |
+| ff_cold | 0.56% | 1.50% (code 31) | 1.98 / 2.10 |
+| ss_hot | 0.27% | 1.98% (code 31) | 1.82 / 1.90 |
 
-The model runs high at the top codes. At ss_hot, with 3.0 V and 85 C, the Rx fit misses by
-2.7% at the highest currents, where the conveyors run short of headroom. Its Q runs 4 to 6%
-below the transistors' at every corner. The cause was not isolated; the single mirror pole
-of each output and the estimated wire loads in place of the extracted wiring of integ are
-the differences that remain.
+The model runs high at the top codes, most at ss_hot (3.0 V, 85 C), where the Rx fit also
+misses by most, up to 2.7% over the ten currents. Its Q runs 4 to 6% below the transistors'
+at every corner. The cause was not isolated. The single pole of each output, the estimated
+wire loads on BP in place of the extracted wiring, and the Y ports modelled as pure
+capacitance are the differences that remain.
 
 The model is small-signal only. It carries no headroom, slew or distortion, so HD3 and
 start-up come from the transistor benches.
