@@ -70,7 +70,7 @@ transistor points beside their codes.
 
 `make model-sweep` runs the transistor filter at all 31 codes beside the model, at typical
 and at the two extreme corners of the tuning range. The record is `doc/data/model_sweep.csv`,
-and this table comes from its run (the commit is named in its first line).
+and this table comes from its run at commit 76f5dc9.
 
 | Corner | Codes 2, 8, 18 (model_f0) | Worst at any code | Q at code 8, model / transistors |
 |---|---|---|---|
