@@ -6,9 +6,9 @@ import sys
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
+import post
 import rawfile
 from harmonics import amplitude_pp, hd3_dbc
-from rawfile import RawError
 from response import MeasureError
 
 F0 = 5e6
@@ -17,8 +17,7 @@ LEVELS_MVPP = (50, 100, 200, 300, 400, 500)
 NOISE_BLOCKS = {"xbp": "bp", "xlp": "lp", "xp3": "p3", "xbuf": "buf", "xbias": "bias", "xrb": "rb"}
 
 
-class CheckError(Exception):
-    pass
+CheckError = post.CheckError
 
 
 # NOISE CONTRIBUTIONS
@@ -115,21 +114,7 @@ BENCHES = {"noise": noise, "hd3_level": hd3_level}
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: datasheet_post.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 1
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("datasheet_post.py: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except (RawError, CheckError) as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(argv, BENCHES, "datasheet_post.py")
 
 
 if __name__ == "__main__":

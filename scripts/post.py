@@ -145,18 +145,18 @@ BENCHES = {"tune": tune, "integ": integ, "near5": near5, "hd3": hd3, "typ": typ,
 
 # COMMAND LINE
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: post.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+def main(argv, benches=BENCHES, script="post.py"):
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: {script} {{{','.join(benches)}}} [FOLDER]", file=sys.stderr)
         return 1
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("post.py: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{script}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
     # Figures are printed only when the whole bench succeeds.
     try:
-        figures = BENCHES[argv[1]](folder)
+        figures = benches[argv[1]](folder)
     except (RawError, MeasureError, CheckError) as error:
         print(f"{argv[1]}: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
