@@ -33,8 +33,8 @@ def schematic(build, drop):
 
 
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos) (.*)$")
-SIZE = re.compile(r"(\w+)=([0-9.]+)([pum]?)")
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "p": 1e-12}
+SIZE = re.compile(r"(\w+)=([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def merged(lines):
@@ -49,7 +49,12 @@ def merged(lines):
             order.append(line)
             continue
         _, drain, gate, source, body, model, rest = match.groups()
-        sizes = {key: float(value) * SCALE[unit] for key, value, unit in SIZE.findall(rest)}
+        found = SIZE.findall(rest)
+        # Magic writes the lumped diffusion area of a rail in n (as=0.26076n on a dummy). A letter
+        # read as 1 gives a junction of 0.2 mF there, which stalls transients, so any other stops.
+        if any(unit not in SCALE for _, _, unit in found):
+            sys.exit(f"extracted device with a size in an unknown unit: {line}")
+        sizes = {key: float(value) * SCALE[unit] for key, value, unit in found}
         if set(sizes) != {"ad", "pd", "as", "ps", "w", "l"}:
             sys.exit(f"extracted device with unexpected sizes: {line}")
         ends = tuple(sorted((drain, source)))

@@ -95,6 +95,18 @@ def test_parallel_fingers_become_one_device():
     assert "l=2u ng=1" in merged[1] and merged[2] == "C1 D2 VSS 1f"
 
 
+def test_sizes_in_every_scale_letter_of_magic():
+    lines = ["X12 VDD VDD VDD VDD sg13_hv_pmos ad=4.59p pd=27.68u as=0.26076n ps=1.45608m w=13.5u l=4u"]
+    sizes = dict(field.split("=") for field in integ_netlists.merged(lines)[0].split()[6:])
+    assert sizes["as"] == "260.76p" and sizes["ps"] == "1456.08u"
+
+
+def test_a_size_in_an_unknown_unit_fails():
+    lines = ["X1 D G S B sg13_hv_nmos ad=1p pd=4u as=1x ps=4u w=1u l=1u"]
+    with pytest.raises(SystemExit):
+        integ_netlists.merged(lines)
+
+
 def test_series_strips_become_one_resistor():
     lines = [
         "X0 VREF a_1# VSS rppd l=39.86u w=0.5u",
