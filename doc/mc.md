@@ -17,7 +17,12 @@ history of this page.
 - One run did not finish: the hd3 transient of sample 10005 at typical was still running
   after signoff's 30 minutes, so mc_hd3 is "not measured" and that sample is left out of
   the hd3 statistics. The other 29 samples at typical read -57.6 to -55.0 dBc. The cause
-  is not known yet. The hd3 runs of CI hold no mismatch samples.
+  was a unit letter that the extracted netlist dropped from two dummies, which left about
+  0.2 mF of junction on each, and commit 903b8a8 fixes it (`failures/hd3-sample-stall.md`).
+  In `signoff sim runs/mc.toml hd3 --corner tt --samples 30 --seed 1 -j 3` at that commit,
+  the hd3 set at typical reads -57.6 to -55.0 dBc over all 30 samples (sample 10005
+  -56.5 dBc, the others unchanged) and takes 4.5 min on 3 cores. The hd3 runs of CI hold no
+  mismatch samples.
 - Every other row holds over its samples. The integrator phase stays within 0.85 deg,
   G0 at least 35.0 dB, Q near 5 MHz 1.81 to 2.22 over its three corners, HD3 at ff_cold at most -49.5 dBc and the
   Z-node ratio at least 1.34.
