@@ -13,6 +13,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 NOISE_POINTS = ("near", "c2", "c18")
 WHOLE = "whole filter"
 CORE = "integ, extracted"
+MODEL = "model beside the whole filter"
 GENERATOR = "scripts/datasheet.py"
 
 
@@ -423,7 +424,10 @@ def characteristics(values, rows):
         row = rows[name]
         unit = next(iter(found.values()))[1]
         about = re.sub(r"\s*\([^()]*\)\s*$", "", row.get("about", name))
-        where = CORE if row.get("cell") == "integ" else WHOLE
+        if row["figure"].startswith("model."):
+            where = MODEL
+        else:
+            where = CORE if row.get("cell") == "integ" else WHOLE
         typical = fmt(found["tt"][0]) if "tt" in found else "not run at tt"
         if row.get("corners") == ["tt"]:
             low = high = "tt only"
@@ -477,8 +481,9 @@ def document(records, figures, rows, corners):
     add("Every figure below names the run and commit that made it. The integrating core integ is drawn, and "
         "every bench simulates it from its extracted netlist. The other cells are schematics with estimated "
         "wire loads. A figure marked \"whole filter\" therefore stands on the filter with the drawn integ "
-        "core extracted inside, and one marked \"integ, extracted\" on the drawn core alone. Only the tuning "
-        "curve draws on the Verilog-A model.")
+        "core extracted inside, and one marked \"integ, extracted\" on the drawn core alone. The tuning "
+        "curve and the rows marked \"model\" come from the Verilog-A conveyor model, whose parameters are "
+        "fitted to block runs at each corner, set beside the whole filter at codes 2, 8 and 18 (`model.md`).")
     add("")
 
     add("## Block diagram")
