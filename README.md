@@ -45,14 +45,16 @@ from the 1:2 ratio of ZB to ZA, and the centre gain is 2. Rx falls as I_SS rises
 
 ## Results
 
-From the whole `.ci/run` in a fresh clone of commit c11eeb9 ("Code-map rows over mismatch
-under their own names; two pending with their attempts"), with an empty HOME, which ended
-SIGNOFF OPEN for both configurations. integ, the drawn core, is simulated from its extracted
-netlist in every bench, so the integ rows stand on the extracted core and the whole-filter
-rows on the filter with the drawn core inside. The other cells are schematics with estimated
-wire loads. signoff writes "met on the schematic" for every row of a configuration of kind
+From the whole `.ci/run` in a fresh clone of commit cf73cf8 ("Pending: znode's CPU time
+after the extraction fix"), with an empty HOME, which ended SIGNOFF OPEN for both
+configurations. integ, the drawn core, is simulated from its extracted netlist in every
+bench, so the integ rows stand on the extracted core and the whole-filter rows on the
+filter with the drawn core inside. The other cells are schematics with estimated wire
+loads. signoff writes "met on the schematic" for every row of a configuration of kind
 models; its notes list the cells that it simulated from their schematics, and integ is not
-among them.
+among them. The model rows compare the Verilog-A model with the transistor filter. The data
+sheet, [`doc/datasheet.md`](doc/datasheet.md), gives every row as min, typ and max with its
+curves.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -60,7 +62,7 @@ among them.
 | tuning_high, f at code 31 | at least 7.5 MHz | 7.710 MHz | ss_hot |
 | integ_phase, codes 2, 8, 18 (extracted core) | at most 2 deg | 0.890 deg | ss_cold, code 18 |
 | integ_g0, codes 2, 8, 18 (extracted core) | at least 30 dB | 35.3 dB | ss_cold, code 18 |
-| znode, 20 samples | at least 1.2 | 1.332 | ff_hot |
+| znode, 20 samples | at least 1.2 | 1.332 | ff_hot, sample 11 |
 | q, code nearest 5 MHz | 1.6 to 2.4 | 2.115 | ff_hot |
 | hd3, 200 mVpp out | at most -40 dBc | -51.7 dBc | ff_cold |
 | power, code 8 | at most 5 mW | 1.280 mW | tt |
@@ -69,30 +71,34 @@ among them.
 | main_gain, burst | 3 to 9 dB | 5.31 dB | ss_cold |
 | stable, ring-down | at least 40 dB | 89.8 dB | ss_cold |
 | startup | at most 200 mV | 13.7 mV | ss_cold |
-| model_f0 | at most 5% | not built | |
+| model_f0, model against transistors at codes 2, 8, 18 | at most 5% | 0.58% | ss_cold |
 | znode_reflect (project row), 20 samples | at most 5% | 0.73% | ff_hot, sample 15 |
 | typ_f2 (project row) | 2.375 to 2.625 MHz | 2.484 MHz | tt |
 | typ_f18 (project row) | 7.125 to 7.875 MHz | 7.623 MHz | tt |
-| typ_f2_mc (project row), 20 samples | 2.375 to 2.625 MHz | 2.308 MHz, missed in 3 samples | tt, sample 14 |
-| typ_f8_mc (project row), 20 samples | 4.75 to 5.25 MHz | 4.719 MHz, missed in 1 sample | tt, sample 14 |
+| typ_f2_mc (project row), 20 samples | 2.375 to 2.625 MHz | 2.308 MHz, missed in 3 samples, out of reach | tt, sample 14 |
+| typ_f8_mc (project row), 20 samples | 4.75 to 5.25 MHz | 4.719 MHz, missed in 1 sample, out of reach | tt, sample 14 |
 | typ_f18_mc (project row), 20 samples | 7.125 to 7.875 MHz | 7.767 MHz | tt, sample 4 |
 | tuning_low_mc (project row), 20 samples | at most 2.5 MHz | 2.241 MHz | ff_cold, sample 4 |
 | tuning_high_mc (project row), 20 samples | at least 7.5 MHz | 7.514 MHz | ss_hot, sample 14 |
+| model_step (project row), least rise from one code to the next | at least 0.5% | 1.39% | ff_cold |
 
 The code map holds at nominal but not over mismatch at typical: the sigma of f2 is 2.2 to
-2.8%, mostly from the output mirrors of P3 and N and the negres outputs, and the two rows
-that miss stand in `signoff/pending` (`doc/failures/code-map-mismatch.md`). Stretch rows from
-the same run: integ_band_lo 0.83 MHz at ff_cold (met), integ_band_hi 20.2 MHz at ff_hot
-against 40 MHz (missed), q_tight 2.12 at ff_hot (met). `signoff/integ.toml` passes drc, pex
-and its row (G0 of the drawn core at code 8), and its lvs item is pending under 'tool:'.
-`doc/tune.png` and `doc/burst.png` show the tuning curves and the burst of `make typ` from
-that run, drawn by `scripts/plot_curves.py`.
+2.8%, mostly from the output mirrors of P3 and N and the negres outputs. typ_f2_mc and
+typ_f8_mc stand in `signoff/pending` as out of reach, with their five recorded attempts
+(`doc/failures/code-map-mismatch.md` and `doc/failures/code-map-attempts/`). Stretch rows
+from the same run: integ_band_lo 0.83 MHz at ff_cold (met), integ_band_hi 20.2 MHz at ff_hot
+against 40 MHz (missed, listed in `signoff/pending`), q_tight 2.12 at ff_hot (met).
+`signoff/integ.toml` passes drc, pex and its row (G0 of the drawn core at code 8), and its
+lvs item is pending under 'tool:'. Both planted circuit faults are caught: bmirror's copies
+left short (typ_fc) and bmirror's bit 2 leg left at two units (model_step). The layout fault
+is caught by the netgen match of `make lvs`. `doc/tune.png` and `doc/burst.png` show the
+tuning curves and the burst of `make typ` from the run of commit c11eeb9, drawn by
+`scripts/plot_curves.py`.
 
 Records of the runs outside CI: `doc/phase_sweep.md` (integ's phase error at every code and
-corner, within 1.02 deg on the extracted core), `doc/mc.md` (30-sample mismatch set) and
-`doc/crossings.md` (the crossings of supply, temperature and passives). The data sheet,
-`doc/datasheet.md`, adds noise, supply rejection, HD3 against level, power and VREF current
-against code and a start-up with VREF up before VDD.
+corner, within 1.02 deg on the extracted core), `doc/mc.md` (30-sample mismatch set),
+`doc/crossings.md` (the crossings of supply, temperature and passives) and `doc/model.md`
+(the model beside a 31-code transistor sweep, within 2.0% at every code).
 
 ## Drawn core
 
@@ -176,9 +182,10 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 ## CI
 
 `.ci/run` installs the Python packages it uses (numpy, scipy, pytest) and make, checks that
-the machine's tools are there, builds everything from source (netlists, the layout, its
-netgen match and extraction), runs `make test` and prints `signoff/pending`. The run named
-under Results took 252 s of wall time on an 8-core machine and about 24 min of CPU time
-(22.5 min user, 1.6 min system), most of it in the znode bench (100 runs of about 15 s each
-with the drawn core) and the code-map rows (100 tune runs). On 2 cores expect about 15 to
-20 min.
+the machine's tools are there (OpenVAF among them), builds everything from source (netlists,
+the layout, its netgen match and extraction), runs `make test` and prints `signoff/pending`.
+The run named under Results took 295 s of wall time on an 8-core machine and 30.8 min of CPU
+time (29.0 min user, 1.8 min system), inside the plan's budget of 60 min of CPU. Most of it
+goes to the znode bench (100 runs of about 8 s each with the drawn core, against the plan's
+2 s, listed in `signoff/pending`) and the code-map rows (100 tune runs). On 2 cores expect
+about 15 to 20 min.
