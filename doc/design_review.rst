@@ -179,7 +179,7 @@ signoff run named in ``README.md`` unless a row says otherwise.
      - The Verilog-A model takes each output's current gain, pole, Rz and Cz from block runs
        at its corner, and P1's gain and pole from the drawn core as extracted
        (``model.md``).
-     - ``model_f0`` at the five corners in the ``.ci/run`` of commit CIRUN: worst 0.58%
+     - ``model_f0`` at the five corners in the ``.ci/run`` of commit cf73cf8: worst 0.58%
        (ss_cold). The 31-code sweep of ``make model-sweep``: worst 1.98% at code 31, ss_hot.
        Met.
    * - C5
@@ -190,7 +190,8 @@ signoff run named in ``README.md`` unless a row says otherwise.
      - VREF and VIN are rated at most VDD + 0.3 V in the data sheet, with the reason, and a
        start-up run with VREF up 10 us before VDD records the current it draws.
      - ``datasheet.md`` (absolute maximum ratings and the start-up with VREF leading VDD,
-       bench ``start_vref`` at the five corners). Recorded, gates nothing.
+       bench ``start_vref`` at the five corners, run at commit d012a73). Recorded, gates
+       nothing.
 
 Review of the tracking zero
 ---------------------------
