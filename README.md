@@ -87,7 +87,7 @@ The code map holds at nominal but not over mismatch at typical: the sigma of f2 
 typ_f8_mc stand in `signoff/pending` as out of reach, with their five recorded attempts
 (`doc/failures/code-map-mismatch.md` and `doc/failures/code-map-attempts/`). Stretch rows
 from the same run: integ_band_lo 0.83 MHz at ff_cold (met), integ_band_hi 20.2 MHz at ff_hot
-against 40 MHz (missed, listed in `signoff/pending`), q_tight 2.12 at ff_hot (met).
+against 40 MHz (missed; a stretch row, printed by signoff and gating nothing), q_tight 2.12 at ff_hot (met).
 `signoff/integ.toml` passes drc, pex and its row (G0 of the drawn core at code 8), and its
 lvs item is pending under 'tool:'. Both planted circuit faults are caught: bmirror's copies
 left short (typ_fc) and bmirror's bit 2 leg left at two units (model_step). The layout fault
