@@ -48,8 +48,9 @@ def commit():
             raise RunError(f"git {' '.join(args)} failed: {done.stderr.strip()}")
         return done.stdout
 
+    # records and documents do not change a run
     name = git("rev-parse", "--short", "HEAD").strip()
-    if git("status", "--porcelain").strip():
+    if git("status", "--porcelain", "--", ".", ":!doc").strip():
         name += " with local changes"
     return name
 
