@@ -185,7 +185,9 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 the machine's tools are there (OpenVAF among them), builds everything from source (netlists,
 the layout, its netgen match and extraction), runs `make test` and prints `signoff/pending`.
 The run named under Results took 295 s of wall time on an 8-core machine and 30.8 min of CPU
-time (29.0 min user, 1.8 min system), inside the plan's budget of 60 min of CPU. Most of it
+time (29.0 min user, 1.8 min system), inside the plan's budget of 60 min of CPU. The run of
+commit 027741c, in a fresh clone beside the shared lock (which signoff then compares), gave
+the same table in 363 s and 37.8 min of CPU. Most of it
 goes to the znode bench (100 runs of about 8 s each with the drawn core, against the plan's
 2 s, listed in `signoff/pending`) and the code-map rows (100 tune runs). On 2 cores expect
 about 15 to 20 min.
