@@ -348,13 +348,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3120 -160 0 0 {name=MT1 w=1u l=0.45u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -160 0 0 {name=MT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3680 -160 0 0 {name=MT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3960 -160 0 0 {name=MT4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -540 0 1 {name=MPD w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -540 0 0 {name=MO1 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -540 0 0 {name=MO2 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -540 0 0 {name=MO3 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2660 -540 0 0 {name=MO4 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -540 0 0 {name=MO5 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3180 -540 0 0 {name=MO6 w=52u l=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -540 0 1 {name=MPD w=52u l=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -540 0 0 {name=MO1 w=52u l=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2140 -540 0 0 {name=MO2 w=52u l=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -540 0 0 {name=MO3 w=52u l=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2660 -540 0 0 {name=MO4 w=52u l=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -540 0 0 {name=MO5 w=52u l=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3180 -540 0 0 {name=MO6 w=52u l=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3800 160 0 1 {name=MSD w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4060 160 0 0 {name=MSI w=1.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4360 160 0 0 {name=MSB w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

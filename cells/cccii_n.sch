@@ -219,12 +219,12 @@ C {devices/ipin.sym} 40 100 0 0 {name=p7 lab=ISS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 1 {name=M11 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M12 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=M13 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -420 0 1 {name=M9 w=108u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -420 0 0 {name=M10 w=108u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -420 0 1 {name=M9 w=108u l=4u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -420 0 0 {name=M10 w=108u l=4u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -240 0 1 {name=M1 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 1 {name=M3 w=21u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 1 {name=M3 w=21u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -240 0 0 {name=M2 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=M4 w=21u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=M4 w=21u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/isolbox.sym} 900 -60 0 0 {name=DW1 w=10u l=6u model=isolbox spiceprefix=X}
 C {sg13g2_pr/isolbox.sym} 1560 -60 0 0 {name=DW2 w=10u l=6u model=isolbox spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -420 0 1 {name=M5 w=20u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -73,7 +73,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 940 -160 0 0 {name=MS2 w=4u l=0.45u ng=1 m=1 mode
 C {sg13g2_pr/rppd.sym} 960 -30 0 0 {name=R2 w=0.5u l=1185u b=0 body=VSS m=1 model=rppd spiceprefix=X value=609.0k}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -160 0 0 {name=MS3 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1280 -30 0 0 {name=R3 w=0.5u l=592.6u b=0 body=VSS m=1 model=rppd spiceprefix=X value=304.6k}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -160 0 0 {name=MS4 w=16u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -160 0 0 {name=MS4 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1600 -30 0 0 {name=R4 w=0.5u l=296.3u b=0 body=VSS m=1 model=rppd spiceprefix=X value=152.4k}
 C {devices/lab_pin.sym} 240 -160 0 0 {name=l1 lab=CODE0}
 C {devices/lab_pin.sym} 390 -160 0 1 {name=l2 lab=VSS}

@@ -45,6 +45,6 @@ C {devices/iopin.sym} 920 0 0 0 {name=p2 lab=RS}
 C {devices/iopin.sym} 40 -220 0 1 {name=p3 lab=REF}
 C {devices/ipin.sym} 40 100 0 0 {name=p4 lab=ISS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 100 0 0 {name=MB w=9.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -120 0 1 {name=MD w=10.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -120 0 1 {name=MD w=10.5u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -120 0 0 {name=MT w=152u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 410 -40 0 0 {name=l1 lab=GS}

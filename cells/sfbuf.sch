@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias diode for the
 10 uA I_B from bmirror} 360 -185 0 0 0.25 0.25 {}
-T {ten fingers of MB1, 100 uA with
+T {ten times MB1, 100 uA with
 0.6 V of headroom above OUT at 3.0 V} 670 -235 0 0 0.25 0.25 {}
 T {follower in its own n-well, body
 on source for unity gain, Vov
@@ -46,8 +46,8 @@ C {devices/iopin.sym} 40 120 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 40 20 0 0 {name=p3 lab=IN}
 C {devices/opin.sym} 880 -80 0 0 {name=p4 lab=OUT}
 C {devices/ipin.sym} 40 -40 0 0 {name=p5 lab=IB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 1 {name=MB1 w=12u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MB2 w=120u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 20 0 0 {name=MF w=96u l=0.5u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 1 {name=MB1 w=12u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MB2 w=120u l=1u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 20 0 0 {name=MF w=96u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 700 -50 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}
 C {devices/lab_pin.sym} 700 -20 0 0 {name=l1 lab=VSS}
