@@ -3,9 +3,9 @@
 
 # SIZES (um, from the leaf netlists)
 set bias_n_w 38;   set bias_n_l 4;   set bias_n_ng 4     ;# M11-M13
-set bias_p_w 108;  set bias_p_l 4;   set bias_p_ng 8     ;# M9, M10
+set bias_p_w 108;  set bias_p_l 4;   set bias_p_ng 12    ;# M9, M10
 set loop_n_w 7;    set loop_n_l 1                        ;# M1, M2
-set loop_p_w 21;   set loop_p_l 1;   set loop_p_ng 2     ;# M3, M4
+set loop_p_w 21;   set loop_p_l 1;   set loop_p_ng 4     ;# M3, M4
 set out_p_w 20;    set out_p_l 1                         ;# P1 M5, M6
 set out_n_w 7;     set out_n_l 1                         ;# P1 M7, M8
 set neg_p_w 2.5;   set neg_n_w 0.875                     ;# negres unit fingers of M5-M8, l as P1
@@ -14,7 +14,7 @@ set switch_l 0.45                                        ;# R0 switch k is 2^k u
 set r_unit_l 2551;   set r_w 0.5                         ;# R0 bit 0 length; bit k is R_unit/2^k
 set r_strips 64                                          ;# unit strips in bit 0
 set mt_w 152;      set mt_l 0.45;    set mt_ng 16        ;# rzero MT, an even finger count
-set md_w 10.5;     set md_l 2                            ;# rzero MD
+set md_w 10.5;     set md_l 2;       set md_ng 2         ;# rzero MD
 set mb_w 9.5;      set mb_l 4                            ;# rzero MB
 set cap_side 63.1
 
@@ -270,24 +270,33 @@ proc conveyor {name kind} {
     set x_ring [expr {$x2 + [span $nf $l] + 1.63}]
     set xo [format %.2f [expr {$x_ring + 2.35}]]
 
-    # loop PMOS, each in a well on its source: M3 (Y) and M4 (X)
-    set l $loop_p_l; set w $w_b; set y0 $yb; set nf 4
+    # loop PMOS, each in a well on its source: M3 (Y) and M4 (X). Both rows grow to the left,
+    # so that M4's last drain stays above D2's riser and D4 leaves where it did.
+    set l $loop_p_l; set w $w_b; set y0 $yb; set nf [expr {$loop_p_ng + 2}]
+    set shift [expr {[span $nf $l] - [span 4 $loop_n_l]}]
+    set x3 [expr {$x1 - $shift}]; set x4 [expr {$x2 - $shift}]
     set rail [expr {$y0 + $w + 0.9}]
-    foreach x0 [list $x1 $x2] m {mp3 mp4} {
+    set loop_drains {}
+    for {set i 2} {$i < $nf} {incr i 2} { lappend loop_drains $i }
+    foreach x0 [list $x3 $x4] m {mp3 mp4} {
         fingers $m pmos $x0 $y0 $w $l $nf
         rect nwell [expr {$x0 - 0.62}] [expr {$y0 - 0.62}] [expr {$x0 + [span $nf $l] + 0.62}] [expr {$rail + 0.84}]
         tap n [expr {$x0 + 0.07}] [expr {$x0 + [span $nf $l] - 0.07}] $rail
-        to_rail $x0 $y0 $w $l {0 1 3 4} $rail
+        to_rail $x0 $y0 $w $l [sources $nf] $rail
         tie_dummies pmos $x0 $y0 $w $l $nf
     }
-    diode pmos $x1 $y0 $w $l 2
+    foreach i $loop_drains { diode pmos $x3 $y0 $w $l $i }
     set at(loop_rail) $rail
     set y_g3 [gate_row pmos $y0 $w]
-    gate_strap pmos $x1 $y0 $w $l 1 2 [gate $x1 $l 1] [gate $x2 $l 2]
-    gate_strap pmos $x2 $y0 $w $l 1 2 [gate $x2 $l 1] [gate $x2 $l 2]
-    set x_d4 [column $x2 $l 2]
-    via $x_d4 [expr {$y0 + 0.7}] 2 4
-    wire m4 $x_d4 [expr {$y0 + 0.7}] $x_d4 $y_d4
+    set last_gate [expr {$nf - 2}]
+    gate_strap pmos $x3 $y0 $w $l 1 $last_gate [gate $x3 $l 1] [gate $x4 $l $last_gate]
+    gate_strap pmos $x4 $y0 $w $l 1 $last_gate [gate $x4 $l 1] [gate $x4 $l $last_gate]
+    set y_d4b [expr {$y0 + 0.7}]
+    set x_d4 [column $x4 $l [lindex $loop_drains end]]
+    drains $x4 $l $loop_drains $y_d4b
+    wire m3 [column $x4 $l 2] $y_d4b $x_d4 $y_d4b 0.38
+    via $x_d4 $y_d4b 3 4
+    wire m4 $x_d4 $y_d4b $x_d4 $y_d4
 
     # G3 and G1 between the isolated wells; Y and X through both wells
     wire m3 $x_g3 $y_g3e [column 1.0 $bias_n_l [lindex $g3 end]] $y_g3e
@@ -532,7 +541,7 @@ proc bank {} {
 # Drawn in the free corner of P1's cell: MT and MD in one n-well on VREF, MB at the end of
 # P1's NMOS bias row, so that its gate sits on the same ISS strap.
 proc rzero {} {
-    global mt_w mt_l mt_ng md_w md_l mb_w mb_l drawing at
+    global mt_w mt_l mt_ng md_w md_l md_ng mb_w mb_l drawing at
     set drawing rzero
     load rzero
     box values 0 0 0 0
@@ -540,17 +549,22 @@ proc rzero {} {
     # an odd count would leave a dummy on RS
     if {$mt_ng % 2} { error "rzero: mt_ng must be even" }
     set w [per $mt_w $mt_ng]; set nf [expr {$mt_ng + 2}]
+    set wd [per $md_w $md_ng]
     set x0 [expr {$at(x_free) + 1.0}]
     set y0 [expr {$at(iss) + 2.5}]
-    set rail [expr {$y0 + max($w, $md_w) + 0.9}]
+    set rail [expr {$y0 + max($w, $wd) + 0.9}]
     fingers mt pmos $x0 $y0 $w $mt_l $nf
     set xd [expr {$x0 + [span $nf $mt_l] + 1.4}]
-    set xe [expr {$xd + [span 1 $md_l]}]
-    fingers md pmos $xd $y0 $md_w $md_l 1
+    set xe [expr {$xd + [span $md_ng $md_l]}]
+    fingers md pmos $xd $y0 $wd $md_l $md_ng
     rect nwell [expr {$x0 - 0.62}] [expr {$y0 - 0.62}] [expr {$xe + 0.62}] [expr {$rail + 0.84}]
     tap n [expr {$x0 + 0.07}] [expr {$xe - 0.07}] $rail
     to_rail $x0 $y0 $w $mt_l [sources $nf] $rail
-    to_rail $xd $y0 $md_w $md_l {0} $rail
+    set md_sources {}; set md_drains {}
+    for {set i 0} {$i <= $md_ng} {incr i} {
+        if {$i % 2} { lappend md_drains $i } else { lappend md_sources $i }
+    }
+    to_rail $xd $y0 $wd $md_l $md_sources $rail
     tie_dummies pmos $x0 $y0 $w $mt_l $nf
     set rs {}
     for {set i 2} {$i < $nf} {incr i 2} { lappend rs $i }
@@ -558,13 +572,14 @@ proc rzero {} {
     drains $x0 $mt_l $rs $at(rs)
     set at(rs_end) [expr {$at(vdd_end) + 1.9}]
     wire m3 [column $x0 $mt_l 2] $at(rs) $at(rs_end) $at(rs)
-    diode pmos $xd $y0 $md_w $md_l 1
+    foreach i $md_drains { diode pmos $xd $y0 $wd $md_l $i }
     set yg [gate_row pmos $y0 $w]
 
     set xb [expr {$at(iss_end) + 3.4}]
     set xm [column $xb $mb_l 1]
-    gate_strap pmos $x0 $y0 $w $mt_l 1 [expr {$nf - 2}] [gate $x0 $mt_l 1] [expr {max($xm, [gate $xd $md_l 0])}]
-    gate_via pmos $xd $y0 $md_w $md_l 0
+    set xg [gate $xd $md_l [expr {$md_ng - 1}]]
+    gate_strap pmos $x0 $y0 $w $mt_l 1 [expr {$nf - 2}] [gate $x0 $mt_l 1] [expr {max($xm, $xg)}]
+    gate_strap pmos $xd $y0 $wd $md_l 0 [expr {$md_ng - 1}] [gate $xd $md_l 0] $xg
     fingers mb nmos $xb 2.0 $mb_w $mb_l 1
     tap p [expr {$xb + 0.07}] [expr {$xb + [span 1 $mb_l] - 0.07}] 1.0
     to_rail $xb 2.0 $mb_w $mb_l {0} 1.0
