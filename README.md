@@ -103,16 +103,18 @@ corner, within 1.02 deg on the extracted core), `doc/mc.md` (30-sample mismatch 
 ## Drawn core
 
 The integrating core integ (P1, negres, the BP R0 bank, rzero_bp and the MIM) is drawn by
-`layout/integ.tcl` with the kit's Magic generators and straight wires, and is 356.5 um x
-64.5 um (23,000 um2). From the left are negres, the R0 bank, P1 with rzero_bp in its free
-corner, and the MIM as one 63.1 um block. Each conveyor stacks its NMOS bias row, the loop
-NMOS M1 and M2 beside the NMOS output mirror, the loop PMOS M3 and M4 beside the PMOS output
-mirror, and its PMOS bias row. M1 and M2 each sit in their own isolated p-well with its body
-on its source, and M3 and M4 each in an n-well on their source. The bias mirrors and the 1:1
-output mirrors are pair units interleaved in common centroid, with a dummy at each end of a
-row. The negres 8:1 mirrors are unit fingers with the output unit alone in the middle. Each
-R0 bit is a series string of one rppd strip (0.5 um x 39.86 um, 64 strips in bit 0), side by
-side with a dummy strip at each end. Device sizes are variables at the top of the script.
+`layout/integ.tcl` with the kit's Magic generators and straight wires, and is 426.6 um x
+64.5 um (27,492 um2, the figure integ.area_um2 of `signoff run signoff/integ.toml`). From
+the left are negres, the R0 bank, P1 with rzero_bp in its free corner, and the MIM as one
+63.1 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
+NMOS output mirror, the loop PMOS M3 and M4 beside the PMOS output mirror, and its PMOS bias
+row. M1 and M2 each sit in their own isolated p-well with its body on its source, and M3 and
+M4 each in an n-well on their source. The bias mirrors and the 1:1 output mirrors are pair
+units interleaved in common centroid, with a dummy at each end of a row. The negres 8:1
+mirrors are unit fingers with the output unit alone in the middle. Each R0 bit is a series
+string of one rppd strip (0.5 um x 39.86 um, 64 strips in bit 0), side by side with a dummy
+strip at each end. Device sizes are variables at the top of the script. No drawn finger is
+wider than 10 um and no channel longer than 10 um, the range of the kit's MOS models.
 
 ![integ layout](doc/integ_layout.png)
 
