@@ -13,6 +13,7 @@ from burst import burst
 from harmonics import amplitude_pp, hd3_dbc
 from rawfile import RawError
 from response import MeasureError, bandpass, integrator
+from settle import settling_time, step_disturbance_db
 from znode import ratios, reflected_pct, worst
 
 F0 = 5e6
@@ -22,6 +23,8 @@ HD3_CYCLES = 10
 PEAK_GAIN_DB = (3.0, 9.0)
 HD3_PP_MV = (180.0, 220.0)
 TUNE_CODES = (1, 2, 8, 18, 31)
+WAKE_STEP = 20e-9
+SKEW_STEP = 1.5e-6
 
 
 class CheckError(Exception):
@@ -55,6 +58,22 @@ def _real(plot, name):
             raise MeasureError(f"vector {name} is complex")
         vector = vector.real
     return vector
+
+
+def _traces(folder, name, nodes):
+    """Time and the real node voltages of a one-plot transient file."""
+    plot = _plot(folder, name, "tran")
+    try:
+        return plot.scale, [_real(plot, node) for node in nodes]
+    except (RawError, MeasureError) as error:
+        raise type(error)(f"{name}: {error}") from None
+
+
+def _per_node(name, node, measure, *args):
+    try:
+        return measure(*args)
+    except MeasureError as error:
+        raise MeasureError(f"{name}, v({node}): {error}") from None
 
 
 def _peak_in_range(fit, what):
@@ -140,7 +159,24 @@ def znode(folder):
             "ratio_node": ("bp", "lp").index(least_node), "reflect_pct": max(reflect)}
 
 
-BENCHES = {"tune": tune, "integ": integ, "near5": near5, "hd3": hd3, "typ": typ, "znode": znode}
+def off(folder):
+    t, (high, low) = _traces(folder, "off.raw", ("vhigh", "vlow"))
+    wake_high = _per_node("off.raw", "vhigh", settling_time, t, high, WAKE_STEP, F0)
+    wake_low = _per_node("off.raw", "vlow", settling_time, t, low, WAKE_STEP, F0)
+    return {"wakeup_us": max(wake_high, wake_low) * 1e6,
+            "wake_high_us": wake_high * 1e6,
+            "wake_low_us": wake_low * 1e6}
+
+
+def skew(folder):
+    t, (clean, skewed) = _traces(folder, "skew.raw", ("vclean", "vskew"))
+    clean_db = _per_node("skew.raw", "vclean", step_disturbance_db, t, clean, SKEW_STEP, F0)
+    skew_db = _per_node("skew.raw", "vskew", step_disturbance_db, t, skewed, SKEW_STEP, F0)
+    return {"skew_excess_db": skew_db - clean_db, "clean_db": clean_db, "skew_db": skew_db}
+
+
+BENCHES = {"tune": tune, "integ": integ, "near5": near5, "hd3": hd3, "typ": typ, "znode": znode,
+           "off": off, "skew": skew}
 
 
 # COMMAND LINE

@@ -287,6 +287,148 @@ def test_znode_bad_gneg(tmp_path, raw_writer, post):
     check_failure(post("znode", tmp_path), "code 9")
 
 
+# OFF AND SKEW
+
+PERIOD = 1.0 / F0
+ONE_DB_TAUS = -np.log(1.0 - 10.0 ** (-1.0 / 20.0))
+
+
+def settle_axis(stop):
+    steps = np.random.default_rng(5).uniform(0.3e-9, 1.5e-9, int(stop / 0.3e-9) + 2)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop - 0.1e-9], stop)
+
+
+def waking(t, tau, rail):
+    """Output leaving a rail at 20 ns with tau / 4 while the tone's envelope rises with tau."""
+    elapsed = np.clip(t - 20e-9, 0.0, None)
+    fade = np.exp(-elapsed / tau)
+    return 0.9 + (rail - 0.9) * fade ** 4 + (1.0 - fade) * 0.1 * np.sin(2.0 * np.pi * F0 * elapsed)
+
+
+def write_off(folder, writer, tau_high, tau_low, stop=5e-6, names=("v(vhigh)", "v(vlow)")):
+    t = settle_axis(stop)
+    vectors = {"time": t, names[0]: waking(t, tau_high, 3.3), names[1]: waking(t, tau_low, 0.0)}
+    writer(folder / "off.raw", [("Transient Analysis", {name: vectors[name] for name in ("time", *names)})])
+
+
+def bumped(t, db):
+    gain = np.where((t >= 1.55e-6) & (t < 1.85e-6), 10.0 ** (db / 20.0), 1.0)
+    return 0.9 + gain * 0.1 * np.sin(2.0 * np.pi * F0 * t + 0.4)
+
+
+def write_skew(folder, writer, clean_db, skew_db, stop=3e-6, names=("v(vclean)", "v(vskew)")):
+    t = settle_axis(stop)
+    vectors = {"time": t, names[0]: bumped(t, clean_db), names[1]: bumped(t, skew_db)}
+    writer(folder / "skew.raw", [("Transient Analysis", vectors)])
+
+
+def check_wake(value, tau):
+    # the level falls within 1 dB of the swing before the envelope does
+    crossing = ONE_DB_TAUS * tau
+    assert crossing * 1e6 - 0.02 <= value <= (crossing + 1.1 * PERIOD) * 1e6
+
+
+@pytest.mark.parametrize("tau_high, tau_low", [(150e-9, 400e-9), (400e-9, 150e-9), (250e-9, 250e-9)])
+def test_off(tmp_path, raw_writer, post, parse_figures, tau_high, tau_low):
+    write_off(tmp_path, raw_writer, tau_high, tau_low)
+    result = post("off", tmp_path, spawn=tau_high == 150e-9)
+    check_output(result, ["wakeup_us", "wake_high_us", "wake_low_us"])
+    values = parse_figures(result.stdout)
+    check_wake(values["wake_high_us"], tau_high)
+    check_wake(values["wake_low_us"], tau_low)
+    assert values["wakeup_us"] == max(values["wake_high_us"], values["wake_low_us"])
+    check_wake(values["wakeup_us"], max(tau_high, tau_low))
+
+
+def test_off_names_without_v(tmp_path, raw_writer, post, parse_figures):
+    # bare names in the other order: vhigh holds the 400 ns wake
+    write_off(tmp_path, raw_writer, 150e-9, 400e-9, names=("vlow", "vhigh"))
+    values = parse_figures(post("off", tmp_path).stdout)
+    check_wake(values["wake_high_us"], 400e-9)
+    check_wake(values["wake_low_us"], 150e-9)
+
+
+def test_off_never_wakes(tmp_path, raw_writer, post):
+    # the low copy beats with a 5.5 MHz oscillation of its own to the end
+    t = settle_axis(5e-6)
+    vlow = waking(t, 150e-9, 0.0) + 0.03 * np.sin(2.0 * np.pi * 5.5e6 * t)
+    raw_writer(tmp_path / "off.raw", [("Transient Analysis", {"time": t, "v(vhigh)": waking(t, 150e-9, 3.3),
+                                                              "v(vlow)": vlow})])
+    check_failure(post("off", tmp_path), "v(vlow): not settled")
+    write_off(tmp_path, raw_writer, 1e-3, 150e-9)
+    check_failure(post("off", tmp_path), "v(vhigh): no output")
+
+
+@pytest.mark.parametrize("clean_db, skew_db", [(1.0, 4.0), (4.0, 1.0), (-2.0, 5.0)])
+def test_skew(tmp_path, raw_writer, post, parse_figures, clean_db, skew_db):
+    write_skew(tmp_path, raw_writer, clean_db, skew_db)
+    result = post("skew", tmp_path, spawn=clean_db == 1.0)
+    check_output(result, ["skew_excess_db", "clean_db", "skew_db"])
+    values = parse_figures(result.stdout)
+    assert values["clean_db"] == pytest.approx(abs(clean_db), abs=0.1)
+    assert values["skew_db"] == pytest.approx(abs(skew_db), abs=0.1)
+    assert values["skew_excess_db"] == pytest.approx(abs(skew_db) - abs(clean_db), abs=0.1)
+    assert values["skew_excess_db"] == pytest.approx(values["skew_db"] - values["clean_db"], abs=1e-4)
+
+
+def test_skew_names_without_v(tmp_path, raw_writer, post, parse_figures):
+    # bare names in the other order: vclean holds the 3 dB bump
+    write_skew(tmp_path, raw_writer, 0.0, 3.0, names=("vskew", "vclean"))
+    values = parse_figures(post("skew", tmp_path).stdout)
+    assert values["skew_excess_db"] == pytest.approx(-3.0, abs=0.1)
+
+
+@pytest.mark.parametrize("bench, missing",
+                         [("off", "vhigh"), ("off", "vlow"), ("skew", "vclean"), ("skew", "vskew")])
+def test_settle_missing_vector(tmp_path, raw_writer, post, bench, missing):
+    write_off(tmp_path, raw_writer, 150e-9, 150e-9)
+    write_skew(tmp_path, raw_writer, 1.0, 1.0)
+    path = tmp_path / f"{bench}.raw"
+    plot = read(path)[0]
+    raw_writer(path, [("Transient Analysis", {name: plot.vectors[name] for name in plot.names
+                                              if name != f"v({missing})"})])
+    check_failure(post(bench, tmp_path, spawn=missing == "vlow"), missing)
+
+
+@pytest.mark.parametrize("bench", ["off", "skew"])
+@pytest.mark.parametrize("damage", ["missing", "empty", "truncated", "garbled", "two plots"])
+def test_settle_broken_file(tmp_path, raw_writer, post, bench, damage):
+    write_off(tmp_path, raw_writer, 150e-9, 150e-9)
+    write_skew(tmp_path, raw_writer, 1.0, 1.0)
+    break_file(tmp_path / f"{bench}.raw", damage)
+    check_failure(post(bench, tmp_path, spawn=damage in ("truncated", "garbled")), f"{bench}.raw")
+
+
+@pytest.mark.parametrize("bench, stop", [("off", 1.2e-6), ("skew", 2.6e-6)])
+def test_settle_record_too_short(tmp_path, raw_writer, post, bench, stop):
+    write_off(tmp_path, raw_writer, 50e-9, 50e-9, stop=stop)
+    write_skew(tmp_path, raw_writer, 1.0, 1.0, stop=stop)
+    check_failure(post(bench, tmp_path, spawn=bench == "off"), "too short")
+
+
+@pytest.mark.parametrize("bench", ["off", "skew"])
+def test_settle_bad_time_and_samples(tmp_path, raw_writer, post, bench):
+    write_off(tmp_path, raw_writer, 150e-9, 150e-9)
+    write_skew(tmp_path, raw_writer, 1.0, 1.0)
+    path = tmp_path / f"{bench}.raw"
+    vectors = read(path)[0].vectors
+    vectors["time"][2000] = vectors["time"][1999]
+    raw_writer(path, [("Transient Analysis", vectors)])
+    check_failure(post(bench, tmp_path), "increasing")
+    vectors["time"][2000] = vectors["time"][2001]
+    name = list(vectors)[2]
+    vectors[name][1500] = np.nan
+    raw_writer(path, [("Transient Analysis", vectors)])
+    check_failure(post(bench, tmp_path), "not finite")
+
+
+def test_settle_ac_file(tmp_path, raw_writer, post):
+    freq = np.logspace(6, 7.5, 76)
+    raw_writer(tmp_path / "skew.raw", [ac_plot(band_pass(freq, 5e6), freq, "v(vclean)", "v(vskew)")])
+    check_failure(post("skew", tmp_path), "transient")
+
+
 # COMMAND LINE
 
 def test_folder_from_environment(tmp_path, raw_writer, post):
@@ -302,6 +444,6 @@ def test_unknown_bench(tmp_path, post):
     check_failure(post("nokit", tmp_path, spawn=True), "usage")
 
 
-@pytest.mark.parametrize("bench", ["tune", "integ", "near5", "hd3", "typ", "znode"])
+@pytest.mark.parametrize("bench", ["tune", "integ", "near5", "hd3", "typ", "znode", "off", "skew"])
 def test_empty_folder(tmp_path, post, bench):
     check_failure(post(bench, tmp_path))
