@@ -93,7 +93,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_DIR = $(BUILD_DIR)/layout
 GDS = $(LAYOUT_DIR)/integ.gds
 INTEG_LEAVES = $(addprefix $(BUILD_DIR)/,cccii_p.spice negres.spice r0bank_bp.spice rzero_bp.spice)
-BENCH_CELLS = $(addprefix $(BUILD_DIR)/,bmirror.spice cccii_n.spice cccii_p.spice sfbuf.spice)
+BENCH_CELLS = $(addprefix $(BUILD_DIR)/,bmirror.spice cccii_n.spice cccii_p.spice sfbuf.spice pdswitch.spice)
 NETLISTS_OF = $(PYTHON) scripts/integ_netlists.py
 DRAWN = $(BUILD_DIR)/integ_extracted.spice $(BUILD_DIR)/integ_schematic.spice $(BUILD_DIR)/integ_loads.spice
 

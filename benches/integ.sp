@@ -10,7 +10,7 @@ rsource source in 1k
 
 * BIAS
 * SNKIN and SNKBP sit on their nodes as in the filter, and SNKLP, with no LP here, on VDD.
-xbias vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib in out vdd bmirror
+xbias vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib in out vdd vdd bmirror
 
 xdut vdd 0 in out vref iss1 iss4 code4 code3 code2 code1 code0 integ
 
@@ -21,7 +21,8 @@ vrefload refload 0 {vdd/2}
 xyload vdd 0 out refload refload refload iss3 cccii_n
 xzbload vdd 0 refload refload refload out iss5 cccii_n
 xzload vdd 0 refload refload out iss2 cccii_p
-xbuf vdd 0 out vout ib sfbuf
+xbuf vdd 0 out vout ib 0 vdd sfbuf
+xhold out vref 0 vdd vdd 0 pdswitch
 cload vout 0 2p
 
 * The inductor holds OUT at VREF for the operating point and is 628 MOhm at 100 Hz.

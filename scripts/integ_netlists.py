@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["cccii_p", "negres", "r0bank_bp", "rzero_bp"]
-LOADS = ["bmirror", "cccii_n", "cccii_p", "sfbuf"]
+LOADS = ["bmirror", "cccii_n", "cccii_p", "sfbuf", "pdswitch"]
 
 
 def leaf(path):

@@ -114,7 +114,7 @@ xi vdd 0 yi zi vref issi issni vdd vdd vdd vdd vdd integ
 * sfbuf input, at its fixed I_B and 2 pF
 vbi bi vref dc 0 ac {ay}
 ibb bib 0 10u
-xbf vdd 0 bi bo bib sfbuf
+xbf vdd 0 bi bo bib 0 vdd sfbuf
 cbo bo 0 2p
 """
 
@@ -304,7 +304,7 @@ def model_card(name, module, card):
 # bmirror at every code, each I_SS copy into the ISS diode of a conveyor as in the filter
 
 BIAS = """
-xb vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib snkin snkbp snklp bmirror
+xb vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib snkin snkbp snklp vdd bmirror
 vs1 iss1 d1 0
 vs2 iss2 d2 0
 vs3 iss3 d3 0
@@ -315,7 +315,7 @@ xl2 vdd 0 vref vref vref d2 cccii_p
 xl3 vdd 0 vref vref vref vref d3 cccii_n
 xl4 vdd 0 vref vref d4 negres
 xl5 vdd 0 vref vref d5 negres
-xbf vdd 0 vref bo ib sfbuf
+xbf vdd 0 vref bo ib 0 vdd sfbuf
 cbo bo 0 2p
 vsi snkin vref 0
 vsb snkbp vref 0

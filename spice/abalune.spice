@@ -3,7 +3,12 @@
 .subckt abalune VDD VSS VIN VOUT VREF IREF CODE4 CODE3 CODE2 CODE1 CODE0
 
 * bias: I_SS copies for P1, P3, N and the two negres, I_B, DC sinks
-xbias VDD VSS IREF CODE4 CODE3 CODE2 CODE1 CODE0 ISS1 ISS2 ISS3 ISS4 ISS5 IB VIN BP LP bmirror
+xbias VDD VSS IREF CODE4 CODE3 CODE2 CODE1 CODE0 ISS1 ISS2 ISS3 ISS4 ISS5 IB VIN BP LP PDB bmirror
+
+* power-down at code 0: deglitched detect, BP and LP held at VREF, VOUT parked at VSS
+xzero VDD VSS CODE4 CODE3 CODE2 CODE1 CODE0 PD PDB czdet
+xhbp BP VREF PD PDB VDD VSS pdswitch
+xhlp LP VREF PD PDB VDD VSS pdswitch
 
 * integrators
 xbp VDD VSS VIN BP VREF ISS1 ISS4 CODE4 CODE3 CODE2 CODE1 CODE0 integ
@@ -13,7 +18,7 @@ xlp VDD VSS BP LP BP VREF ISS3 ISS5 CODE4 CODE3 CODE2 CODE1 CODE0 integn
 xp3 VDD VSS LP VREF BP ISS2 cccii_p
 
 * output buffer
-xbuf VDD VSS BP VOUT IB sfbuf
+xbuf VDD VSS BP VOUT IB PD PDB sfbuf
 
 * R_B gives VIN its DC path to VREF: about 25 kOhm, R_B (C0 + Cm) within 5 us
 xrb VIN VREF VSS rppd w=1u l=96u b=0
