@@ -511,13 +511,14 @@ def document(records, figures, rows, corners):
         "those junctions conduct into VDD (design review, finding C5). The start-up run below shows the "
         "current that flows when the host breaks this rating.")
     add("")
-    add("The VDD maximum follows the kit. \"SG13G2 Process Specification\" (Rev. 1.2), Sections 2.4 (HV-NMOS) "
-        "and 2.5 (HV-PMOS), gives VGS up to 3.3 V at 27 C as the maximum for the thick-oxide devices, with a "
-        "drain breakdown of at least 5.3 V. The code switches of bmirror carry nearly the whole supply "
-        "between gate and source, so the gate oxide sets the limit. The specification of this filter runs to "
-        "3.6 V, 10% above the kit's figure, and we take that as the absolute maximum with no margin above it. "
-        "Note that the kit gives its rating for gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), "
-        "while those code switches, the R0 bank switches and the rzero triode devices use 0.45 um.")
+    add("The 3.6 V maximum is the top of the supply range that this filter is specified for, not a "
+        "figure taken from a kit document. The kit's process specification is on the machine as a PDF whose "
+        "text could not be read with the project's tools, so no rating from it is quoted here. What the kit does show is that its thick-oxide IO cell "
+        "library is characterised at 3.0 V (slow), 3.3 V (typical) and 3.6 V (fast) supplies, from the "
+        "corner names of its Liberty files, which bears on 3.6 V as a supply for sg13_hv devices. The code "
+        "switches of bmirror and the code-zero detect carry the whole supply between gate and source, so the "
+        "gate oxide sets the limit, and we leave no margin above 3.6 V. Those switches, the R0 bank switches, "
+        "the power-down switches and the rzero triode devices use 0.45 um gates.")
     add("")
 
     add("## Operating conditions")
