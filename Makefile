@@ -1,4 +1,3 @@
-PYTHON ?= python3
 XSCHEM ?= xschem
 SCHEMATIC_DIR ?= cells
 BUILD_DIR ?= build
@@ -14,8 +13,26 @@ space := $(empty) $(empty)
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: netlist drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet datasheet-runs
+.PHONY: venv netlist drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet datasheet-runs
 .DELETE_ON_ERROR:
+
+# ENVIRONMENT
+# The packages of requirements.txt go into .venv on first use, built by the first python3 on the
+# caller's PATH. Its bin leads PATH for every recipe, so that signoff's python3 post scripts and
+# command benches run in it too.
+VENV = .venv
+VENV_READY = $(VENV)/requirements.txt
+CALLER_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(CALLER_PATH)
+PYTHON = $(CURDIR)/$(VENV)/bin/python3
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@echo "python3 -m venv --clear $(VENV)"
+	@PATH='$(CALLER_PATH)' python3 -m venv --clear $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # NETLISTS
 SCHEMATICS = $(wildcard $(SCHEMATIC_DIR)/*.sch)
@@ -39,6 +56,7 @@ $(BUILD_DIR)/%.spice: $(SCHEMATIC_DIR)/%.sch
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing" >&2; exit 1; }
 	@! grep -E -q '^X.* net[0-9]+( |$$)' $@ || { echo "$@: a net has no name, most likely a loose wire" >&2; exit 1; }
 
+# clean keeps .venv, because it holds no build output and a new one downloads every package again
 clean:
 	rm -rf $(BUILD_DIR)
 
@@ -47,7 +65,7 @@ JOBS ?= $(shell nproc)
 CONFIGS = $(wildcard signoff/*.toml)
 
 # drawn is a target, because DRAWN is set further down and would be empty here
-test: netlist lvs drawn
+test: venv netlist lvs drawn
 	$(PYTHON) -m pytest -q tests
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
@@ -55,7 +73,7 @@ test: netlist lvs drawn
 	done
 
 # DESIGN RUNS
-typ: netlist
+typ: venv netlist drawn
 	signoff sim signoff/abalune.toml typ --corner tt
 
 # CORNER picks the process, TEMP the temperature; supply and passives follow the
@@ -65,23 +83,23 @@ CORNER ?= tt
 TEMP ?= 27
 CORNER_NAME = $(if $(filter tt,$(CORNER)),tt,$(CORNER)_cold)
 
-bode: netlist
+bode: venv netlist drawn
 	signoff sim signoff/abalune.toml $(BLOCK) --corner $(CORNER_NAME) --at temp=$(TEMP)
 
 # Fixed-seed mismatch set of every bench at typical and at each row's tightest corner
 SEED ?= 1
 SAMPLES ?= 30
-mc: netlist
+mc: venv netlist drawn
 	$(PYTHON) scripts/mc.py --samples $(SAMPLES) --seed $(SEED) --jobs $(JOBS)
 
 # integ's phase error at codes 1 to 31 and the five corners
-phase-sweep: netlist
+phase-sweep: venv netlist drawn
 	$(PYTHON) scripts/phase_sweep.py --jobs $(JOBS)
 
 # Every bench once at the crossings of supply, temperature and passives; typ is left out,
 # because its rows are set at typical only
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ss_bcs,ff_wcs
-crossings: netlist
+crossings: venv netlist drawn
 	signoff sim runs/crossings.toml tune integ znode near5 hd3 start \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD_DIR)/crossings
 
@@ -115,14 +133,14 @@ $(LAYOUT_DIR)/integ_magic.spice $(LAYOUT_DIR)/integ_lvs.spice &: $(GDS) layout/e
 	@test -s $(LAYOUT_DIR)/integ_magic.spice -a -s $(LAYOUT_DIR)/integ_lvs.spice \
 		|| { tail -20 $(LAYOUT_DIR)/extract.log >&2; echo "Magic wrote no netlist of integ" >&2; exit 1; }
 
-$(BUILD_DIR)/integ_reference.spice $(BUILD_DIR)/integ_schematic.spice &: $(INTEG_LEAVES) spice/integ.spice scripts/integ_netlists.py
+$(BUILD_DIR)/integ_reference.spice $(BUILD_DIR)/integ_schematic.spice &: $(INTEG_LEAVES) spice/integ.spice scripts/integ_netlists.py | $(VENV_READY)
 	$(NETLISTS_OF) reference -o $(BUILD_DIR)/integ_reference.spice
 	$(NETLISTS_OF) schematic -o $(BUILD_DIR)/integ_schematic.spice
 
-$(BUILD_DIR)/integ_loads.spice: $(BENCH_CELLS) scripts/integ_netlists.py
+$(BUILD_DIR)/integ_loads.spice: $(BENCH_CELLS) scripts/integ_netlists.py | $(VENV_READY)
 	$(NETLISTS_OF) loads -o $@
 
-$(BUILD_DIR)/integ_extracted.spice: $(LAYOUT_DIR)/integ_magic.spice scripts/integ_netlists.py
+$(BUILD_DIR)/integ_extracted.spice: $(LAYOUT_DIR)/integ_magic.spice scripts/integ_netlists.py | $(VENV_READY)
 	$(NETLISTS_OF) extracted --magic $< --wells $(LAYOUT_DIR)/integ_wells.txt -o $@
 
 # netgen on the kit's setup: Magic's extraction against the schematic without its isolated-well
@@ -138,7 +156,7 @@ $(LAYOUT_DIR)/integ_lvs.ok: $(LAYOUT_DIR)/integ_lvs.spice $(BUILD_DIR)/integ_ref
 	@echo "integ: layout matches the schematic"
 	@touch $@
 
-pex: lvs $(DRAWN)
+pex: venv netlist lvs $(DRAWN)
 	signoff sim signoff/abalune.toml integ --corner tt
 
 picture: $(GDS)
@@ -151,13 +169,13 @@ picture: $(GDS)
 MODEL_CORNER ?= $(if $(filter-out tt ss ff,$(CORNER)),$(CORNER),$(CORNER_NAME))
 MODEL_DIR = $(BUILD_DIR)/model_check
 
-model-check: netlist drawn
+model-check: venv netlist drawn
 	signoff sim signoff/abalune.toml model --corner $(MODEL_CORNER) --samples 0 --out $(MODEL_DIR)
 	@$(PYTHON) scripts/model_bench.py --show $(MODEL_DIR)/spec/model/$(MODEL_CORNER)/tuning.csv
 
 # The model against the transistor filter at all 31 codes, at typical and the two extremes
 SWEEP_CORNERS = tt ff_cold ss_hot
-model-sweep: netlist drawn
+model-sweep: venv netlist drawn
 	signoff sim runs/model_sweep.toml model_sweep --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
 		--samples 0 -j $(JOBS) --out $(BUILD_DIR)/model_sweep
 	$(PYTHON) scripts/model_bench.py --by "make model-sweep" --collect doc/data/model_sweep.csv \
@@ -165,7 +183,7 @@ model-sweep: netlist drawn
 
 # The model's 31-code curve at the five corners, for the data sheet
 CORNERS = tt ss_cold ss_hot ff_cold ff_hot
-model-curves: netlist drawn
+model-curves: venv netlist drawn
 	signoff sim signoff/abalune.toml model --corner $(subst $(space),$(comma),$(CORNERS)) \
 		--samples 0 -j $(JOBS) --out $(BUILD_DIR)/model_curves
 	$(PYTHON) scripts/model_bench.py --by "make model-curves" --collect doc/data/tuning.csv \
@@ -173,8 +191,8 @@ model-curves: netlist drawn
 
 # DATA SHEET
 # The runs write the records in doc/data, and the data sheet is drawn from those records alone.
-datasheet-runs: netlist drawn
+datasheet-runs: venv netlist drawn
 	$(PYTHON) scripts/datasheet_runs.py --jobs $(JOBS)
 
-datasheet:
+datasheet: venv
 	$(PYTHON) scripts/datasheet.py

@@ -156,8 +156,16 @@ Two commands do all the set-up and checking:
 
 ```
 make typ     # code 8 at typical: transducer burst, AC and power; prints vout_pp_mv and fc_mhz
-make test    # netlists from xschem, pytest, then signoff run on each configuration in signoff/
+make test    # netlists, netgen match, pytest, then signoff run of each configuration
 ```
+
+The Python packages that the scripts and tests import are listed in `requirements.txt` (numpy,
+scipy, matplotlib, Pillow and pytest). The first target that needs them builds a virtual
+environment in `.venv` from the first `python3` on PATH and installs the list there, and it is
+built again whenever the list changes. The Makefile puts `.venv/bin` first on PATH for every
+recipe, so signoff's post scripts and command benches run in it as well. KLayout's scripts use
+KLayout's own Python. `make clean` keeps `.venv`. Every design run depends on the leaf netlists
+and on the drawn core's extraction, so a fresh clone builds both before it simulates.
 
 `make layout` draws integ into `build/layout/integ.gds`, `make lvs` checks it against the
 schematic, `make pex` extracts it and prints the integ bench at typical on the extracted
@@ -167,10 +175,10 @@ model's curve at the five corners for the data sheet. `make bode BLOCK=integ COR
 TEMP=0` prints G0, the unity-gain frequency, the phase there and the band within 5 deg of -90
 for codes 2, 8 and 18. The longer runs outside CI are `make mc` (every bench over 30
 fixed-seed samples, `SEED` and `SAMPLES` to change them), `make crossings` and `make
-phase-sweep`; `scripts/plot_curves.py` draws the curves and needs matplotlib. `make
+phase-sweep`; `scripts/plot_curves.py` draws the curves (run it with `.venv/bin/python3`). `make
 datasheet-runs` runs the benches of `runs/datasheet.toml` and writes their records in
 `doc/data`, and `make datasheet` draws `doc/datasheet.md` and its curves from those records
-alone (matplotlib too). `make netlist` builds the leaf netlists into `build/` from the schematics in
+alone. `make netlist` builds the leaf netlists into `build/` from the schematics in
 `cells/`, drawn in xschem with the reason for each size written beside its device. The kit's MOS
 models compute junction areas and perimeters from w and ng when a netlist gives none, so
 the schematics carry none.
@@ -181,9 +189,10 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 
 ## CI
 
-`.ci/run` installs the Python packages it uses (numpy, scipy, pytest) and make, checks that
-the machine's tools are there (OpenVAF among them), builds everything from source (netlists,
-the layout, its netgen match and extraction), runs `make test` and prints `signoff/pending`.
+`.ci/run` installs make from Debian if the machine lacks it, and python3-venv if `python3 -m
+venv` fails there. It checks that the machine's tools are there (OpenVAF among them), runs `make
+test`, which builds `.venv` and everything else from source (netlists, the layout, its extraction
+and netgen match), and prints `signoff/pending`. It needs nothing in HOME.
 The run named under Results took 295 s of wall time on an 8-core machine and 30.8 min of CPU
 time (29.0 min user, 1.8 min system), inside the plan's budget of 60 min of CPU. The run of
 commit 027741c, in a fresh clone beside the shared lock (which signoff then compares), gave
