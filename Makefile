@@ -13,7 +13,7 @@ space := $(empty) $(empty)
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: venv netlist drawn clean test typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet datasheet-runs
+.PHONY: venv netlist drawn clean test device-range typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet datasheet-runs
 .DELETE_ON_ERROR:
 
 # ENVIRONMENT
@@ -65,12 +65,16 @@ JOBS ?= $(shell nproc)
 CONFIGS = $(wildcard signoff/*.toml)
 
 # drawn is a target, because DRAWN is set further down and would be empty here
-test: venv netlist lvs drawn
+test: venv netlist drawn device-range lvs
 	$(PYTHON) -m pytest -q tests
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
 		signoff run -j $(JOBS) $$config || exit 1; \
 	done
+
+# Fingers and channels of every sg13_hv MOS within the 10 um that the kit's models cover
+device-range: venv netlist drawn
+	$(PYTHON) scripts/device_range.py $(NETLISTS) $(EXTRACTED)
 
 # DESIGN RUNS
 typ: venv netlist drawn
@@ -113,7 +117,8 @@ GDS = $(LAYOUT_DIR)/integ.gds
 INTEG_LEAVES = $(addprefix $(BUILD_DIR)/,cccii_p.spice negres.spice r0bank_bp.spice rzero_bp.spice)
 BENCH_CELLS = $(addprefix $(BUILD_DIR)/,bmirror.spice cccii_n.spice cccii_p.spice sfbuf.spice)
 NETLISTS_OF = $(PYTHON) scripts/integ_netlists.py
-DRAWN = $(BUILD_DIR)/integ_extracted.spice $(BUILD_DIR)/integ_schematic.spice $(BUILD_DIR)/integ_loads.spice
+EXTRACTED = $(BUILD_DIR)/integ_extracted.spice
+DRAWN = $(EXTRACTED) $(BUILD_DIR)/integ_schematic.spice $(BUILD_DIR)/integ_loads.spice
 
 layout: $(GDS)
 

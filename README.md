@@ -156,7 +156,7 @@ Two commands do all the set-up and checking:
 
 ```
 make typ     # code 8 at typical: transducer burst, AC and power; prints vout_pp_mv and fc_mhz
-make test    # netlists, netgen match, pytest, then signoff run of each configuration
+make test    # netlists, range check, netgen match, pytest, then signoff run of each configuration
 ```
 
 The Python packages that the scripts and tests import are listed in `requirements.txt` (numpy,
@@ -166,6 +166,11 @@ built again whenever the list changes. The Makefile puts `.venv/bin` first on PA
 recipe, so signoff's post scripts and command benches run in it as well. KLayout's scripts use
 KLayout's own Python. `make clean` keeps `.venv`. Every design run depends on the leaf netlists
 and on the drawn core's extraction, so a fresh clone builds both before it simulates.
+
+`make device-range`, which `make test` runs before pytest, reads every leaf netlist and the
+extracted netlists (`EXTRACTED` in the Makefile) and lists each sg13_hv MOS whose finger width
+(w/ng) or channel length is over 10 um, the range that the kit's models cover. A netlist that is
+missing or empty, holds no sg13_hv MOS or has a size that can't be read fails the check too.
 
 `make layout` draws integ into `build/layout/integ.gds`, `make lvs` checks it against the
 schematic, `make pex` extracts it and prints the integ bench at typical on the extracted
