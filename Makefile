@@ -22,7 +22,7 @@ space := $(empty) $(empty)
 # command benches run in it too.
 VENV = .venv
 VENV_READY = $(VENV)/requirements.txt
-CALLER_PATH := $(PATH)
+CALLER_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
 export PATH := $(CURDIR)/$(VENV)/bin:$(CALLER_PATH)
 PYTHON = $(CURDIR)/$(VENV)/bin/python3
 

@@ -197,7 +197,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 `.ci/run` installs make from Debian if the machine lacks it, and python3-venv if `python3 -m
 venv` fails there. It checks that the machine's tools are there (OpenVAF among them), runs `make
 test`, which builds `.venv` and everything else from source (netlists, the layout, its extraction
-and netgen match), and prints `signoff/pending`. It needs nothing in HOME.
+and netgen match), and prints `signoff/pending`. It runs with an empty HOME.
 The run named under Results took 295 s of wall time on an 8-core machine and 30.8 min of CPU
 time (29.0 min user, 1.8 min system), inside the plan's budget of 60 min of CPU. The run of
 commit 027741c, in a fresh clone beside the shared lock (which signoff then compares), gave
