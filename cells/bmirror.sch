@@ -6,30 +6,37 @@ S {}
 E {}
 T {reference diode,
 ten unit fingers
-for 10 uA} 250 175 0 0 0.25 0.25 {}
+for 10 uA, two 8 um
+halves in series} 250 175 0 0 0.25 0.25 {}
 T {bit 0 leg, one
-unit finger, 1 uA} 440 205 0 0 0.25 0.25 {}
+unit finger, 1 uA,
+stacked as MR} 440 205 0 0 0.25 0.25 {}
 T {bit 0 switch in
 series with ML0} 440 -105 0 0 0.25 0.25 {}
 T {bit 1 leg, two
-unit fingers, 2 uA} 700 205 0 0 0.25 0.25 {}
+unit fingers, 2 uA,
+stacked as MR} 700 205 0 0 0.25 0.25 {}
 T {bit 1 switch in
 series with ML1} 700 -105 0 0 0.25 0.25 {}
 T {bit 2 leg, four
-unit fingers, 4 uA} 960 205 0 0 0.25 0.25 {}
+unit fingers, 4 uA,
+stacked as MR} 960 205 0 0 0.25 0.25 {}
 T {bit 2 switch in
 series with ML2} 960 -105 0 0 0.25 0.25 {}
 T {bit 3 leg, eight
-unit fingers, 8 uA} 1220 205 0 0 0.25 0.25 {}
+unit fingers, 8 uA,
+stacked as MR} 1220 205 0 0 0.25 0.25 {}
 T {bit 3 switch in
 series with ML3} 1220 -105 0 0 0.25 0.25 {}
 T {bit 4 leg, 16
-unit fingers, 16 uA} 1480 205 0 0 0.25 0.25 {}
+unit fingers, 16 uA,
+stacked as MR} 1480 205 0 0 0.25 0.25 {}
 T {bit 4 switch in
 series with ML4} 1480 -105 0 0 0.25 0.25 {}
 T {half a unit finger,
 0.5 uA whenever the
-filter is on} 1780 205 0 0 0.25 0.25 {}
+filter is on,
+stacked as MR} 1780 205 0 0 0.25 0.25 {}
 T {bit 0 enables MLH} 1760 -105 0 0 0.25 0.25 {}
 T {bit 1 enables MLH} 2040 -105 0 0 0.25 0.25 {}
 T {bit 2 enables MLH} 2320 -105 0 0 0.25 0.25 {}
@@ -37,7 +44,8 @@ T {bit 3 enables MLH} 2600 -105 0 0 0.25 0.25 {}
 T {bit 4 enables MLH} 2880 -105 0 0 0.25 0.25 {}
 T {0.3 of a unit finger,
 0.3 uA more from
-code 2 up} 3180 205 0 0 0.25 0.25 {}
+code 2 up,
+stacked as MR} 3180 205 0 0 0.25 0.25 {}
 T {bit 1 enables MLT} 3160 -105 0 0 0.25 0.25 {}
 T {bit 2 enables MLT} 3440 -105 0 0 0.25 0.25 {}
 T {bit 3 enables MLT} 3720 -105 0 0 0.25 0.25 {}
@@ -70,10 +78,13 @@ T {small sink at LP for
 the Y offsets of P3
 and its negres} 4720 205 0 0 0.25 0.25 {}
 T {fixed 10 uA I_B
-for sfbuf} 3540 205 0 0 0.25 0.25 {}
+for sfbuf,
+stacked as MR} 3540 205 0 0 0.25 0.25 {}
 T {IREF (10 uA) sets the unit leg at 1 uA. The code legs sum into the PMOS diode MPD, so I_SS = (code + 0.8) x 1 uA
 for codes 2 to 31 and 1.5 uA at code 1, copied five times. The legs are 8 um x 16 um unit fingers at about 0.25 V of
 overdrive, so their mismatch stays near 0.5% at code 1.
+Each 16 um channel is two 8 um devices in series on one gate (MRA over MRB, ML0A over ML0B and so on), because
+the kit's sg13_hv devices are at most 10 um long. MR and MIB are split the same way, so every leg is the diode's stack.
 The offset legs straighten the code map, because moderate inversion alone leaves code 2 about 10% under 2.5 MHz.
 MLH is on for every code but 0 (its five parallel switches make the OR), and MLT adds 0.3 unit from code 2 up.
 Code 1 keeps the smaller offset, so the bottom of the range stays under 2.5 MHz at the fast cold corner with mismatch.} 40 360 0 0 0.3 0.3 {}
@@ -111,12 +122,7 @@ N 2860 -300 3140 -300 {}
 N 3140 -300 3420 -300 {}
 N 3420 -300 3700 -300 {}
 N 3700 -300 3980 -300 {}
-N 40 60 180 60 {}
-N 180 60 180 90 {}
-N 180 90 180 130 {}
 N 220 160 240 160 {}
-N 240 90 240 160 {}
-N 180 90 240 90 {}
 N 240 160 380 160 {}
 N 170 160 180 160 {}
 N 170 160 170 190 {}
@@ -126,7 +132,7 @@ N 420 160 430 160 {}
 N 430 160 430 190 {}
 N 420 190 430 190 {}
 N 420 190 420 280 {}
-N 420 -130 420 130 {}
+N 420 -130 420 30 {}
 N 350 -160 380 -160 {}
 N 420 -160 470 -160 {}
 N 420 -300 420 -190 {}
@@ -135,7 +141,7 @@ N 680 160 690 160 {}
 N 690 160 690 190 {}
 N 680 190 690 190 {}
 N 680 190 680 280 {}
-N 680 -130 680 130 {}
+N 680 -130 680 30 {}
 N 610 -160 640 -160 {}
 N 680 -160 730 -160 {}
 N 680 -300 680 -190 {}
@@ -144,7 +150,7 @@ N 940 160 950 160 {}
 N 950 160 950 190 {}
 N 940 190 950 190 {}
 N 940 190 940 280 {}
-N 940 -130 940 130 {}
+N 940 -130 940 30 {}
 N 870 -160 900 -160 {}
 N 940 -160 990 -160 {}
 N 940 -300 940 -190 {}
@@ -153,7 +159,7 @@ N 1200 160 1210 160 {}
 N 1210 160 1210 190 {}
 N 1200 190 1210 190 {}
 N 1200 190 1200 280 {}
-N 1200 -130 1200 130 {}
+N 1200 -130 1200 30 {}
 N 1130 -160 1160 -160 {}
 N 1200 -160 1250 -160 {}
 N 1200 -300 1200 -190 {}
@@ -162,7 +168,7 @@ N 1460 160 1470 160 {}
 N 1470 160 1470 190 {}
 N 1460 190 1470 190 {}
 N 1460 190 1460 280 {}
-N 1460 -130 1460 130 {}
+N 1460 -130 1460 30 {}
 N 1390 -160 1420 -160 {}
 N 1460 -160 1510 -160 {}
 N 1460 -300 1460 -190 {}
@@ -171,7 +177,7 @@ N 1740 160 1750 160 {}
 N 1750 160 1750 190 {}
 N 1740 190 1750 190 {}
 N 1740 190 1740 280 {}
-N 1740 -40 1740 130 {}
+N 1740 -40 1740 30 {}
 N 1670 -160 1700 -160 {}
 N 1740 -160 1790 -160 {}
 N 1740 -300 1740 -190 {}
@@ -201,7 +207,7 @@ N 3140 160 3150 160 {}
 N 3150 160 3150 190 {}
 N 3140 190 3150 190 {}
 N 3140 190 3140 280 {}
-N 3140 -40 3140 130 {}
+N 3140 -40 3140 30 {}
 N 3070 -160 3100 -160 {}
 N 3140 -160 3190 -160 {}
 N 3140 -300 3140 -190 {}
@@ -277,8 +283,8 @@ N 3500 160 3510 160 {}
 N 3510 160 3510 190 {}
 N 3500 190 3510 190 {}
 N 3500 190 3500 280 {}
-N 3500 60 3500 130 {}
-N 3500 60 3540 60 {}
+N 3500 0 3500 30 {}
+N 3500 0 3540 0 {}
 N 3770 160 3780 160 {}
 N 3770 160 3770 190 {}
 N 3770 190 3780 190 {}
@@ -309,9 +315,41 @@ N 4680 190 4690 190 {}
 N 4680 190 4680 280 {}
 N 4680 60 4680 130 {}
 N 4680 60 4720 60 {}
+N 40 0 180 0 {}
+N 180 0 180 30 {}
+N 180 0 240 0 {}
+N 240 0 240 60 {}
+N 240 60 240 160 {}
+N 220 60 240 60 {}
+N 240 60 380 60 {}
+N 180 90 180 130 {}
+N 110 60 180 60 {}
+N 420 90 420 130 {}
+N 420 60 460 60 {}
+N 680 90 680 130 {}
+N 680 60 720 60 {}
+N 610 60 640 60 {}
+N 940 90 940 130 {}
+N 940 60 980 60 {}
+N 870 60 900 60 {}
+N 1200 90 1200 130 {}
+N 1200 60 1240 60 {}
+N 1130 60 1160 60 {}
+N 1460 90 1460 130 {}
+N 1460 60 1500 60 {}
+N 1390 60 1420 60 {}
+N 1740 90 1740 130 {}
+N 1740 60 1780 60 {}
+N 1670 60 1700 60 {}
+N 3140 90 3140 130 {}
+N 3140 60 3180 60 {}
+N 3070 60 3100 60 {}
+N 3500 90 3500 130 {}
+N 3500 60 3540 60 {}
+N 3430 60 3460 60 {}
 C {devices/iopin.sym} 40 -640 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 40 280 0 1 {name=p2 lab=VSS}
-C {devices/ipin.sym} 40 60 0 0 {name=p3 lab=IREF}
+C {devices/ipin.sym} 40 0 0 0 {name=p3 lab=IREF}
 C {devices/ipin.sym} 40 -260 0 0 {name=p4 lab=CODE4}
 C {devices/ipin.sym} 40 -220 0 0 {name=p5 lab=CODE3}
 C {devices/ipin.sym} 40 -180 0 0 {name=p6 lab=CODE2}
@@ -322,28 +360,36 @@ C {devices/opin.sym} 2200 -440 0 0 {name=p10 lab=ISS2}
 C {devices/opin.sym} 2460 -440 0 0 {name=p11 lab=ISS3}
 C {devices/opin.sym} 2720 -440 0 0 {name=p12 lab=ISS4}
 C {devices/opin.sym} 2980 -440 0 0 {name=p13 lab=ISS5}
-C {devices/opin.sym} 3540 60 0 0 {name=p14 lab=IB}
+C {devices/opin.sym} 3540 0 0 0 {name=p14 lab=IB}
 C {devices/opin.sym} 4120 60 0 0 {name=p15 lab=SNKIN}
 C {devices/opin.sym} 4420 60 0 0 {name=p16 lab=SNKBP}
 C {devices/opin.sym} 4720 60 0 0 {name=p17 lab=SNKLP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 1 {name=MR w=80u l=16u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 160 0 0 {name=ML0 w=8u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 1 {name=MRA w=80u l=8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 1 {name=MRB w=80u l=8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=ML0A w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 160 0 0 {name=ML0B w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=MW0 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 160 0 0 {name=ML1 w=16u l=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 60 0 0 {name=ML1A w=16u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 160 0 0 {name=ML1B w=16u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 -160 0 0 {name=MW1 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 160 0 0 {name=ML2 w=32u l=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 60 0 0 {name=ML2A w=32u l=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 160 0 0 {name=ML2B w=32u l=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -160 0 0 {name=MW2 w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 160 0 0 {name=ML3 w=64u l=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 60 0 0 {name=ML3A w=64u l=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 160 0 0 {name=ML3B w=64u l=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -160 0 0 {name=MW3 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 160 0 0 {name=ML4 w=128u l=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 60 0 0 {name=ML4A w=128u l=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 160 0 0 {name=ML4B w=128u l=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -160 0 0 {name=MW4 w=32u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 160 0 0 {name=MLH w=4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 60 0 0 {name=MLHA w=4u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 160 0 0 {name=MLHB w=4u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -160 0 0 {name=MH0 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -160 0 0 {name=MH1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -160 0 0 {name=MH2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2560 -160 0 0 {name=MH3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2840 -160 0 0 {name=MH4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 160 0 0 {name=MLT w=2.4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 60 0 0 {name=MLTA w=2.4u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 160 0 0 {name=MLTB w=2.4u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 -160 0 0 {name=MT1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -160 0 0 {name=MT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3680 -160 0 0 {name=MT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -359,7 +405,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3800 160 0 1 {name=MSD w=38u l=4u ng=4 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 4060 160 0 0 {name=MSI w=1.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4360 160 0 0 {name=MSB w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4660 160 0 0 {name=MSL w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3480 160 0 0 {name=MIB w=80u l=16u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 60 0 0 {name=MIBA w=80u l=8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 160 0 0 {name=MIBB w=80u l=8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 560 -300 0 0 {name=l1 lab=SUM}
 C {devices/lab_pin.sym} 350 -160 0 0 {name=l2 lab=CODE0}
 C {devices/lab_pin.sym} 470 -160 0 1 {name=l3 lab=VSS}
@@ -412,3 +459,28 @@ C {devices/lab_pin.sym} 3430 160 0 0 {name=l49 lab=IREF}
 C {devices/lab_pin.sym} 3780 50 0 0 {name=l50 lab=SD}
 C {devices/lab_pin.sym} 4310 160 0 0 {name=l51 lab=SD}
 C {devices/lab_pin.sym} 4610 160 0 0 {name=l52 lab=SD}
+C {devices/lab_wire.sym} 180 110 0 0 {name=l53 lab=MIDR}
+C {devices/lab_pin.sym} 110 60 0 0 {name=l54 lab=VSS}
+C {devices/lab_wire.sym} 420 110 0 0 {name=l55 lab=MID0}
+C {devices/lab_pin.sym} 460 60 0 1 {name=l56 lab=VSS}
+C {devices/lab_wire.sym} 680 110 0 0 {name=l57 lab=MID1}
+C {devices/lab_pin.sym} 720 60 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 610 60 0 0 {name=l59 lab=IREF}
+C {devices/lab_wire.sym} 940 110 0 0 {name=l60 lab=MID2}
+C {devices/lab_pin.sym} 980 60 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 870 60 0 0 {name=l62 lab=IREF}
+C {devices/lab_wire.sym} 1200 110 0 0 {name=l63 lab=MID3}
+C {devices/lab_pin.sym} 1240 60 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 1130 60 0 0 {name=l65 lab=IREF}
+C {devices/lab_wire.sym} 1460 110 0 0 {name=l66 lab=MID4}
+C {devices/lab_pin.sym} 1500 60 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 1390 60 0 0 {name=l68 lab=IREF}
+C {devices/lab_wire.sym} 1740 110 0 0 {name=l69 lab=MIDH}
+C {devices/lab_pin.sym} 1780 60 0 1 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 1670 60 0 0 {name=l71 lab=IREF}
+C {devices/lab_wire.sym} 3140 110 0 0 {name=l72 lab=MIDT}
+C {devices/lab_pin.sym} 3180 60 0 1 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} 3070 60 0 0 {name=l74 lab=IREF}
+C {devices/lab_wire.sym} 3500 110 0 0 {name=l75 lab=MIDB}
+C {devices/lab_pin.sym} 3540 60 0 1 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} 3430 60 0 0 {name=l77 lab=IREF}
