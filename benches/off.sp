@@ -2,6 +2,7 @@ Abalune power-down: supply current at code 0 and wake-up to the code nearest 5 M
 
 .param code=8
 .param tone=0
+.param asleep=0
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
@@ -39,7 +40,9 @@ cload vout 0 2p
 
 * WAKE-UP
 * Two more copies sit in power-down with BP and LP at a rail (.ic) and wake at 20 ns under a
-* 5 MHz tone. Each has its own VREF, IREF and code lines, so neither loads the other.
+* 5 MHz tone. Each has its own VREF, IREF and code lines, so neither loads the other. They stay
+* at the code (asleep = 0) while the code search runs, because operating points in power-down,
+* where most nodes carry only leakage, are slow to converge.
 .subckt wakerig vdd host vout
 vref vrefsrc 0 {vdd/2}
 rref vrefsrc vref 100
@@ -48,11 +51,11 @@ iref host iref 10u
 rir host iref 10meg
 vsource source 0 dc {vdd/2} sin({vdd/2} {tone} 5meg 0 0 0)
 rsource source vin 1k
-vcode0 code0src 0 pwl(0 0 20n 0 21n {vdd*bit0})
-vcode1 code1src 0 pwl(0 0 20n 0 21n {vdd*bit1})
-vcode2 code2src 0 pwl(0 0 20n 0 21n {vdd*bit2})
-vcode3 code3src 0 pwl(0 0 20n 0 21n {vdd*bit3})
-vcode4 code4src 0 pwl(0 0 20n 0 21n {vdd*bit4})
+vcode0 code0src 0 pwl(0 {vdd*bit0*(1-asleep)} 20n {vdd*bit0*(1-asleep)} 21n {vdd*bit0})
+vcode1 code1src 0 pwl(0 {vdd*bit1*(1-asleep)} 20n {vdd*bit1*(1-asleep)} 21n {vdd*bit1})
+vcode2 code2src 0 pwl(0 {vdd*bit2*(1-asleep)} 20n {vdd*bit2*(1-asleep)} 21n {vdd*bit2})
+vcode3 code3src 0 pwl(0 {vdd*bit3*(1-asleep)} 20n {vdd*bit3*(1-asleep)} 21n {vdd*bit3})
+vcode4 code4src 0 pwl(0 {vdd*bit4*(1-asleep)} 20n {vdd*bit4*(1-asleep)} 21n {vdd*bit4})
 rcode0 code0src code0 1k
 rcode1 code1src code1 1k
 rcode2 code2src code2 1k
@@ -73,9 +76,10 @@ set num_threads=1
 * WAKE-UP UNDER A 5 MHZ TONE
 alterparam code = $&nearest_code
 alterparam tone = 0.05
+alterparam asleep = 1
 reset
 save vhigh vlow
-tran 1n 5u 0 1n
+tran 1n 4u 0 1n
 write off.raw v(vhigh) v(vlow)
 destroy all
 
@@ -83,6 +87,7 @@ destroy all
 * Diode nodes that lose their current discharge through subthreshold conduction, so the
 * current still falls as 1/t after 100 us and the figure is an upper bound.
 alterparam tone = 0
+alterparam asleep = 0
 reset
 save vdd#branch
 tran 10n 100u 0 200n

@@ -87,7 +87,9 @@ Each 16 um channel is two 8 um devices in series on one gate (MRA over MRB, ML0A
 the kit's sg13_hv devices are at most 10 um long. MR and MIB are split the same way, so every leg is the diode's stack.
 The offset legs straighten the code map, because moderate inversion alone leaves code 2 about 10% under 2.5 MHz.
 MLH is on for every code but 0 (its five parallel switches make the OR), and MLT adds 0.3 unit from code 2 up.
-Code 1 keeps the smaller offset, so the bottom of the range stays under 2.5 MHz at the fast cold corner with mismatch.} 40 360 0 0 0.3 0.3 {}
+Code 1 keeps the smaller offset, so the bottom of the range stays under 2.5 MHz at the fast cold corner with mismatch.
+At code 0 every code leg is open, so MPD and its copies carry no current. MIS opens I_B too (PDB from the code-zero
+detect), and only MR keeps the host's IREF.} 40 360 0 0 0.3 0.3 {}
 N 40 -640 1600 -640 {}
 N 1600 -640 1900 -640 {}
 N 1900 -640 2160 -640 {}
@@ -360,10 +362,12 @@ C {devices/opin.sym} 2200 -440 0 0 {name=p10 lab=ISS2}
 C {devices/opin.sym} 2460 -440 0 0 {name=p11 lab=ISS3}
 C {devices/opin.sym} 2720 -440 0 0 {name=p12 lab=ISS4}
 C {devices/opin.sym} 2980 -440 0 0 {name=p13 lab=ISS5}
-C {devices/opin.sym} 3540 0 0 0 {name=p14 lab=IB}
+C {devices/lab_pin.sym} 3540 0 0 1 {name=l90 lab=IBS}
+C {devices/opin.sym} 3700 0 0 0 {name=p14 lab=IB}
 C {devices/opin.sym} 4120 60 0 0 {name=p15 lab=SNKIN}
 C {devices/opin.sym} 4420 60 0 0 {name=p16 lab=SNKBP}
 C {devices/opin.sym} 4720 60 0 0 {name=p17 lab=SNKLP}
+C {devices/ipin.sym} 40 -420 0 0 {name=p18 lab=PDB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 1 {name=MRA w=80u l=8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 1 {name=MRB w=80u l=8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=ML0A w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -484,3 +488,15 @@ C {devices/lab_pin.sym} 3070 60 0 0 {name=l74 lab=IREF}
 C {devices/lab_wire.sym} 3500 110 0 0 {name=l75 lab=MIDB}
 C {devices/lab_pin.sym} 3540 60 0 1 {name=l76 lab=VSS}
 C {devices/lab_pin.sym} 3430 60 0 0 {name=l77 lab=IREF}
+T {off in power-down, so
+I_B stops with the code} 3560 -115 0 0 0.25 0.25 {}
+N 3660 70 3660 0 {}
+N 3660 0 3700 0 {}
+N 3660 130 3660 150 {}
+N 3620 100 3600 100 {}
+N 3660 100 3690 100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 100 0 0 {name=MIS w=8u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3660 150 0 1 {name=l91 lab=IBS}
+C {devices/lab_pin.sym} 3600 100 0 0 {name=l92 lab=PDB}
+C {devices/lab_pin.sym} 3690 100 0 1 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 40 -420 0 1 {name=l94 lab=PDB}
