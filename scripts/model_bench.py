@@ -363,7 +363,7 @@ xwi vin 0 cparasitic c=30f
 np1 vin vref bp vref p1_conveyor iss={iss1}
 ngb bp nxb bp vref g_conveyor iss={iss4}
 xbankb nxb vref 0 code4 code3 code2 code1 code0 r0bank_bp
-xcb bp rsb cap_cmim w=63.1u l=63.1u
+xcb bp rsb cap_cmim w=62.8u l=62.8u
 rsb rsb vref {rs_bp}
 np3 lp vref bp vref p_conveyor iss={iss2}
 cbuf bp 0 {buf_c}
@@ -376,7 +376,7 @@ xwrb rsb 0 cparasitic c=10f
 nn bp vref lp bp vref n_conveyor iss={iss3}
 ngl lp nxl lp vref g_conveyor iss={iss5}
 xbankl nxl vref 0 code4 code3 code2 code1 code0 r0bank_lp
-xcl lp rsl cap_cmim w=63.1u l=63.1u
+xcl lp rsl cap_cmim w=62.8u l=62.8u
 rsl rsl vref {rs_lp}
 xwl lp 0 cparasitic c=40f
 xwol lp 0 cparasitic c=40f
