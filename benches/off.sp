@@ -89,8 +89,12 @@ destroy all
 alterparam tone = 0
 alterparam asleep = 0
 reset
-save vdd#branch
+save vdd#branch xdut.pd
 tran 10n 100u 0 200n
+let pd_delay_ns = -1
+meas tran pd_rise when v(xdut.pd)=1.5 rise=1
+let pd_delay_ns = 1e9 * (pd_rise - 1u)
+echo "pd_delay_ns = $&pd_delay_ns"
 let off_a = 1
 meas tran off_a avg vdd#branch from=90u to=100u
 if off_a = 1
