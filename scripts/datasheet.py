@@ -461,6 +461,12 @@ def document(records, figures, rows, corners):
     power = records["power_code"]
     fig = figures
 
+    def row_span(name):
+        found = [entry["value"] for entry in values.rows if entry["row"] == name and "sample" not in entry["where"]]
+        if len(found) != len(CORNERS):
+            raise RecordError(f"{values.path}: row {name} has {len(found)} values, expected {len(CORNERS)}")
+        return fmt(min(found)), fmt(max(found))
+
     def span(bench, name, digits=3):
         found = fig.corners(bench, name)
         return fmt(min(found), digits), fmt(fig(bench, "tt", name), digits), fmt(max(found), digits)
@@ -562,6 +568,35 @@ def document(records, figures, rows, corners):
     nearest = ", ".join(f"{corner} {int(fig('noise', corner, 'code_near'))}" for corner in CORNERS)
     add(source(fig.record, WHOLE) + f" The code nearest 5 MHz, found at each corner by `benches/nearest.inc` "
         f"with VIN driven from 1 kOhm, is {nearest}.")
+    add("")
+
+    add("## Power-down")
+    add("")
+    add("Code 0 powers the filter down. The code-zero detect asserts PD once the code has read 00000 for "
+        "a while, and then MIS opens sfbuf's I_B reference, MC pulls sfbuf's bias gate to VDD and MK parks "
+        "VOUT at VSS. Two transmission gates hold BP and LP at VREF, so no node of the filter is left to "
+        "drift. The code legs are open at code 0, so the I_SS copies and the DC sinks carry no current. "
+        "The reference diode keeps carrying the 10 uA that the host forces into IREF, which is the host's "
+        "own current and is not counted below. Any bit that rises releases PD within a few ns, and the "
+        "filter wakes up as its bias chain settles.")
+    add("")
+    pd_low, pd_typ, pd_high = span("off", "pd_delay_ns", 3)
+    off_low, off_high = row_span("off_current")
+    wake_low, wake_high = row_span("wakeup")
+    skew_low, skew_high = row_span("skew_step")
+    add(table(["Parameter", "Min", "Max", "Unit"], [
+        ["VDD current 90 to 100 us after the step to code 0", off_low, off_high, "uA"],
+        ["Wake-up to within 1 dB of the steady output, BP and LP started at either rail", wake_low, wake_high, "us"],
+        ["Delay from code 00000 to PD at 1.5 V", pd_low, pd_high, "ns"],
+        ["Largest output excursion of a code step skewed 5 ns through 00000, over a clean step's",
+         skew_low, skew_high, "dB"],
+    ]))
+    add("")
+    add("The supply current still falls as 1/t at 100 us, because bias nodes that lose their current "
+        "discharge through subthreshold conduction, so the figure bounds the settled current from above. "
+        "Wake-up is measured under a 5 MHz tone from a 1 kOhm source at the code nearest 5 MHz, with the "
+        f"windowed peak-to-peak output, from BP and LP set at VDD and at VSS. Source of the first, second "
+        f"and fourth rows: {values.run}. Source of the delay: {fig.record.run} ({WHOLE}).")
     add("")
 
     add("## Curves")
@@ -774,7 +809,7 @@ PINS = [
     ["VSS", "supply", "ground, substrate"],
     ["VREF", "analog input", "common level of the conveyors, VDD/2 from the host through a decoupled low impedance"],
     ["IREF", "current input", "10 uA reference current into the pin"],
-    ["CODE4..CODE0", "digital input", "static CMOS levels at VDD. Code 0 turns the filter off, codes 1 to 31 tune it"],
+    ["CODE4..CODE0", "digital input", "static CMOS levels at VDD. Code 0 powers the filter down, codes 1 to 31 tune it"],
     ["VIN", "analog input", "from the transducer, biased to VREF inside through R_B (about 25 kOhm)"],
     ["VOUT", "analog output", "source follower, about 0.8 V above VREF, for loads up to 2 pF"],
 ]

@@ -28,7 +28,7 @@ START_STEP_S = 0.2e-6
 
 # out folder, benches, corners
 RUNS = (
-    ("corners", ("noise", "psrr", "start_vref", "power_code"), CORNERS),
+    ("corners", ("noise", "psrr", "start_vref", "power_code", "off"), CORNERS),
     ("hd3_level", ("hd3_level",), HD3_CORNERS),
     ("integ", ("integ",), ("tt",)),
     ("typ", ("typ",), ("tt",)),

@@ -154,3 +154,19 @@ def test_main_fails_without_a_record(records, tmp_path, capsys):
     assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 1
     assert "noise.csv: record missing" in capsys.readouterr().err
     assert not (out / "datasheet.md").exists()
+
+
+def test_power_down_section_takes_the_spread_of_each_row(records, tmp_path):
+    out = tmp_path / "doc"
+    assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 0
+    text = (out / "datasheet.md").read_text()
+    assert "| VDD current 90 to 100 us after the step to code 0 | 0.0690 | 0.138 | uA |" in text
+    assert "| Delay from code 00000 to PD at 1.5 V | 76.2 | 129 | ns |" in text
+    assert "| -0.157 | -0.0850 | dB |" in text
+
+
+def test_power_down_section_fails_on_a_missing_corner(records, tmp_path, capsys):
+    rewrite(records / "signoff_values.csv", lambda text: text.replace("wakeup,ff_cold,1.3,us,schematic\n", ""))
+    out = tmp_path / "doc"
+    assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 1
+    assert "wakeup" in capsys.readouterr().err
