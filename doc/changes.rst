@@ -66,5 +66,24 @@ Filter
 - The original is a single integrator. Abalune is a two-integrator loop with a CCCII-
   (cross-coupled mirrors, outputs ZA = -i_x and ZB = -i_x/2) that sets Q = 2, and a PMOS
   source follower that drives the 2 pF output.
-- C is a MIM capacitor of about 6.0 pF on each node, chosen for 5.0 MHz at code 8 at
-  typical. Its top plate is on the integrating node.
+- C is a MIM capacitor of about 5.9 pF (62.8 um square) on each node, chosen so that code 31
+  still reaches 7.8 MHz at the slow hot corner, with code 8 near 5.0 MHz at typical. Its top
+  plate is on the integrating node.
+
+Power-down
+----------
+
+- The original has no power-down. Code 0 powers Abalune down: a code-zero detect
+  (``czdet``, a ratioed NOR whose weak load charges a 0.2 pF MOS capacitor, so PD rises only
+  after about 100 ns of 00000) opens the I_B reference, clamps sfbuf's bias off and parks
+  VOUT at VSS, and two transmission gates (``pdswitch``) hold BP and LP at VREF. The code legs
+  already stop I_SS and the DC sinks at code 0. The reference diode keeps carrying the IREF
+  that the host forces in.
+
+Device range
+------------
+
+- Every sg13_hv finger is at most 10 um wide and every channel at most 10 um long, the range
+  of the kit's models. Wide devices are drawn as more fingers at the same W and L, and
+  bmirror's 16 um channels (the reference diode, the code and offset legs, the I_B
+  reference) as two 8 um devices in series on one gate.
