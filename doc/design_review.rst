@@ -273,15 +273,16 @@ findings. They were not reviewed by anyone outside the work.
        (12 um), bmirror MPD and MO1 to MO6 (13 um), and bmirror's 16 um long legs, MR and MIB.
        The models are used there without data that backs them.
      - risk
-     - Open. Wide fingers can be split into more fingers at the same W and L, which moves
-       the drawn core, the mismatch draws and the code map, so it was not done in this
-       release. The 16 um legs carry the code map's matching (C1) and need a new leg design.
-     - None yet.
+     - Fingers split at the same W and L, 16 um channels drawn as two 8 um devices in
+       series, the core redrawn (E3 below).
+     - ``make test`` (device-range check). Closed.
    * - D2
-     - The kit's process specification rates the thick-oxide MOS for VGS up to 3.3 V, and the
-       specification of this filter runs to 3.6 V with the code switches at 0.45 um.
+     - The specification of this filter runs to 3.6 V with the code switches at 0.45 um,
+       and the kit's rating for its thick-oxide MOS is in a document that could not be read
+       on the machine.
      - risk
-     - The data sheet states VDD at most 3.6 V with no margin and names the kit's rating.
+     - The data sheet states VDD at most 3.6 V with no margin, quotes no kit rating and
+       names what the kit does show (E4 below).
      - ``datasheet.md``, absolute maximum ratings. Open.
    * - D3
      - ``benches/nearest.inc`` picks the code nearest 5 MHz under each bench's own drive, so
@@ -291,3 +292,108 @@ findings. They were not reviewed by anyone outside the work.
      - None. Each row is judged at the code that its own drive centres nearest 5 MHz.
      - near5 and hd3 rows. Recorded.
 
+
+Review of the drawn-core release and of the next plan
+-----------------------------------------------------
+
+The release with the drawn integ core, the model and the data sheet was reviewed by running
+it from fresh clones and at corners, samples and transients that CI does not use (E1 to E8),
+and the plan that follows it by hand calculation (F1 to F5). E6, F3 and F5 (supply
+rejection) are left to the work that follows. Status is that of the signoff run named in
+``README.md`` unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - E1
+     - ``.ci/run`` on a fresh machine stops in pytest with "No module named 'matplotlib'",
+       because it installed only numpy, scipy and pytest into the Python it found.
+     - blocking
+     - ``requirements.txt`` lists every package that the scripts and tests import; the
+       Makefile installs them into ``.venv``, first on PATH for every recipe and for signoff's
+       post scripts. ``.ci/run`` adds only what the machine lacks from apt.
+     - ``.ci/run`` in a fresh clone with an empty HOME and a bare Python first on PATH
+       (README). Closed.
+   * - E2
+     - ``make typ`` on a fresh clone stops on the missing extraction of integ.
+     - blocking
+     - Every design target depends on the environment, the leaf netlists and the extracted
+       netlist.
+     - ``make typ`` in a fresh clone with an empty HOME (README). Closed.
+   * - E3
+     - Fingers over 10 um wide (conveyor M9, M10, M3, M4, r0bank MS4, rzero MD, sfbuf, bmirror's
+       PMOS) and 16 um channels (bmirror's legs, MR, MIB), outside the range of the kit's
+       models.
+     - risk
+     - Fingers split at the same W and L; 16 um channels as two 8 um devices in series; the
+       integ core redrawn. netgen cannot see finger counts, so a check of its own stands.
+     - ``make test`` runs ``scripts/device_range.py`` on every leaf netlist and the
+       extracted netlist; every row rerun. Closed.
+   * - E4
+     - The data sheet's absolute maximum quoted a kit document that could not be read.
+     - honesty
+     - The ratings cite only what the kit on the machine shows (the supplies in the corner
+       names of its IO library) and say that the process specification was not read.
+     - ``datasheet.md``, absolute maximum ratings. Closed.
+   * - E5
+     - f31 at ss_hot had 0.18% of room over 40 samples (sigma 0.89%).
+     - risk
+     - Both MIMs trimmed from 63.1 to 62.8 um square (0.95% less C), taking no headroom.
+       Nominal f31 at ss_hot is 7.80 MHz.
+     - ``tuning_high`` and ``tuning_high_mc``; 40 samples at seed 7 (``doc/f31_room.md``).
+       Closed.
+   * - E6
+     - Supply rejection of 17 dB at f0.
+     - weak figure
+     - Open, for the work that follows.
+     - None yet; ``psrr_f0`` stands in ``signoff/pending``.
+   * - E7
+     - Code 0 left 124 uA flowing at tt, while the data sheet said it turned the filter off.
+     - false claim
+     - A deglitched code-zero detect opens the I_B reference and clamps sfbuf's bias off,
+       parks VOUT at VSS and holds BP and LP at VREF; the code legs stop everything else.
+     - ``off_current`` and ``wakeup`` rows at five corners; fault ``bias_switch_on``.
+       Met.
+   * - E8
+     - The model's Q runs 4 to 6% below the transistors'.
+     - model fidelity
+     - Open.
+     - None yet; ``model-q`` stands in ``signoff/pending``.
+   * - F1
+     - Power-down cannot open the reference diode, because the host forces IREF in.
+     - blocking
+     - MR keeps carrying IREF; only branches fed from VDD turn off. The off bench takes IREF
+       from a supply of its own, so it is counted apart.
+     - ``off`` bench, ``off_current`` row. Met.
+   * - F2
+     - At code 0 BP, LP and VOUT would have no DC path, and a long power-down could leave
+       the integrating nodes near a rail.
+     - risk
+     - Transmission gates hold BP and LP at VREF, MK parks VOUT at VSS. The wake-up bench
+       starts with BP and LP at either rail (.ic).
+     - ``wakeup`` row at five corners, from both rails. Met.
+   * - F3
+     - The isolated wells' ring and p-well nets are typed, not read from the layout.
+     - risk
+     - Open, with the supply-rejection work.
+     - None yet.
+   * - F4
+     - The assembled top has no judge.
+     - risk
+     - Open, with the drawing of the remaining blocks.
+     - None yet; ``layout-rest`` stands in ``signoff/pending``.
+   * - F5
+     - 30 dB of supply rejection leaves no room, and wells on a quiet node risk latch-up.
+     - risk
+     - Open, with the supply-rejection work.
+     - None yet.
+
+Also noted at that review and checked here: the off-current transient runs 100 us after the
+step to code 0 and measures over its last 10 us, and a code step skewed by 5 ns through
+00000 does not fire the power-down switches (project row ``skew_step``).
