@@ -26,4 +26,4 @@ The same tree at tt, `signoff sim signoff/abalune.toml tune --corner tt --sample
 -j 8` at commit 18b0988, put f2 at 2.4152 to 2.6006 MHz (sigma 1.95%), f8 at 4.9006 to
 5.1250 MHz (1.17%) and f18 at 7.5692 to 7.8234 MHz (0.84%), so the code-map rows at typical
 hold over these 40 samples as well as over CI's 20. With a sigma of about 2%, f2 still falls
-outside 2.375 to 2.625 MHz in roughly one part in eighty by a normal estimate.
+outside 2.375 to 2.625 MHz in about 1% of parts by a normal estimate.
