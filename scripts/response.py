@@ -10,6 +10,19 @@ class MeasureError(Exception):
 
 # INPUT CHECKS
 
+def waveform(t, v, least_points=2):
+    """A transient record as float arrays, checked for shape, finite values and rising time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < least_points:
+        raise MeasureError(f"time and signal differ in shape or are too short: {t.shape}, {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("record holds a value that is not finite")
+    if np.any(np.diff(t) <= 0.0):
+        raise MeasureError("time is not strictly increasing")
+    return t, v
+
+
 def _sweep(freq, h):
     freq = np.asarray(freq)
     h = np.asarray(h)

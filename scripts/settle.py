@@ -1,6 +1,6 @@
 import numpy as np
 
-from response import MeasureError
+from response import MeasureError, waveform
 
 POINTS_PER_PERIOD = 400
 HOP_POINTS = POINTS_PER_PERIOD // 10
@@ -11,14 +11,7 @@ BAND_DB = 1.0
 
 
 def _record(t, v, f0):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise MeasureError(f"time and signal differ in shape or are too short: {t.shape}, {v.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("record holds a value that is not finite")
-    if np.any(np.diff(t) <= 0.0):
-        raise MeasureError("time is not strictly increasing")
+    t, v = waveform(t, v)
     if not (np.isfinite(f0) and f0 > 0.0):
         raise MeasureError(f"bad f0 {f0}")
     return t, v
