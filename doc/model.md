@@ -50,7 +50,7 @@ bench writes every card, the worst error of each fit and the I_SS table to
 
 The model filter is the circuit with its conveyors replaced: P1, N, P3 and the two
 negative-resistance conveyors as model instances at their own I_SS, the kit's MIM
-(63.1 um square) over r_s at each node, the kit's R0 banks switched by the code, R_B, the
+(62.8 um square) over r_s at each node, the kit's R0 banks switched by the code, R_B, the
 estimated wire loads of the top level and of integn, and sfbuf's input capacitance. The
 bench runs it at codes 1 to 31 and reads each centre frequency at BP. It runs the transistor
 filter, with the drawn core as extracted, at codes 2, 8 and 18 in the same run and prints:
@@ -70,13 +70,13 @@ transistor points beside their codes.
 
 `make model-sweep` runs the transistor filter at all 31 codes beside the model, at typical
 and at the two extreme corners of the tuning range. The record is `doc/data/model_sweep.csv`,
-and this table comes from its run at commit 76f5dc9.
+and this table comes from its run at commit afcf7e8.
 
 | Corner | Codes 2, 8, 18 (model_f0) | Worst at any code | Q at code 8, model / transistors |
 |---|---|---|---|
-| tt | 0.35% | 0.64% (code 31) | 1.89 / 1.99 |
-| ff_cold | 0.56% | 1.50% (code 31) | 1.98 / 2.10 |
-| ss_hot | 0.27% | 1.98% (code 31) | 1.82 / 1.90 |
+| tt | 0.37% | 0.57% (code 29) | 1.89 / 1.99 |
+| ff_cold | 0.62% | 1.42% (code 31) | 1.99 / 2.11 |
+| ss_hot | 0.34% | 2.04% (code 31) | 1.82 / 1.91 |
 
 The model runs high at the top codes, most at ss_hot (3.0 V, 85 C), where the Rx fit also
 misses by most, up to 2.7% over the ten currents. Its Q runs 4 to 6% below the transistors'
