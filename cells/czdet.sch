@@ -6,8 +6,8 @@ S {}
 E {}
 T {ratioed NOR load, two
 0.5 um x 10 um PMOS in series:
-about 2 uA, only while a bit
-is high} 280 -545 0 0 0.25 0.25 {}
+1.5 to 3.3 uA, only while a
+bit is high} 280 -545 0 0 0.25 0.25 {}
 T {NOR pull-downs, one per bit,
 each far stronger than the load} 760 -145 0 0 0.25 0.25 {}
 T {gate of 40 um2, about 0.2 pF on

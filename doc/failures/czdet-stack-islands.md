@@ -28,9 +28,9 @@ in the run log, on the working tree between commits a03b6aa and 6aa16fe:
 
 ## Fix
 The detect is now a ratioed NOR (commit 6aa16fe): five NMOS pull-downs against a weak load
-of two 0.5 um x 10 um PMOS in series. No node of it can float, and the load current, about
-2 uA into 0.2 pF while the code reads 00000, is also the slow rise that deglitches PD, so
-the delay stage went away. The load draws its current only at codes 1 to 31, where it is
-under 1% of the filter's supply current, and none at code 0. The hd3 bench at tt shows no
+of two 0.5 um x 10 um PMOS in series. No node of it can float, and the load current into 0.2 pF
+while the code reads 00000 is also the slow rise that deglitches PD, so the delay stage went
+away. The load draws 1.5 to 3.3 uA at codes 1 to 31 (ss_hot to ff_cold), under 2% of the
+filter's supply current at code 1 (about 170 uA), and none at code 0. The hd3 bench at tt shows no
 gmin failure with it. The off bench also keeps its two sleeping copies at the searched code
 during the code search, so that the search runs no operating point in power-down.
