@@ -104,7 +104,7 @@ phase-sweep: venv netlist drawn
 # because its rows are set at typical only
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ss_bcs,ff_wcs
 crossings: venv netlist drawn
-	signoff sim runs/crossings.toml tune integ znode near5 hd3 start \
+	signoff sim runs/crossings.toml tune integ znode near5 hd3 start off skew \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD_DIR)/crossings
 
 # LAYOUT
