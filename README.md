@@ -10,8 +10,9 @@ Some Electronic Functions Using Translinear Conveyors" (Fabre, Zouaou-Abouda), c
 single supply. A negative-resistance conveyor with a 1/8 Z output and a code-switched rppd
 R0 bank cancels most of the Z-node conductance at every code. A PMOS in triode under the
 MIM, biased from I_SS, puts a zero on the output-mirror pole that follows Rx over the code,
-so the integrator's phase error stays flat from code 1 to 31. `doc/changes.rst` lists every
-change from the original.
+so the integrator's phase error stays flat from code 1 to 31. Code 0 powers the filter down
+to under 1 uA, and it wakes within 2 us. `doc/changes.rst` lists every change from the
+original.
 
 ## Block diagram
 
@@ -27,6 +28,7 @@ change from the original.
        |                         |
      VREF          BP, LP each: negres + R0 bank, C + rzero to VREF
                          BP --> [sfbuf] --> VOUT (2 pF)
+ CODE4..0 --> [czdet] --> PD, PDB: I_B off, BP and LP held at VREF, VOUT parked at VSS
 ```
 
 V(BP)/V(VIN) = (s/(Rx C)) / (s^2 + s/(2 Rx C) + 1/(Rx C)^2), so f0 = 1/(2 pi Rx C), Q = 2
@@ -39,66 +41,95 @@ from the 1:2 ratio of ZB to ZA, and the centre gain is 2. Rx falls as I_SS rises
 | VDD, VSS | 3.0 to 3.6 V supply |
 | VREF | conveyors' common level, VDD/2 from the host through a decoupled low impedance |
 | IREF | 10 uA reference current into the pin |
-| CODE4..CODE0 | static CMOS levels at VDD; code 0 turns the filter off, codes 1-31 tune it |
+| CODE4..CODE0 | static CMOS levels at VDD; code 0 powers the filter down, codes 1-31 tune it |
 | VIN | from the transducer; biased to VREF inside through R_B (about 25 kOhm) |
 | VOUT | source-follower output, about 0.8 V above VREF, for loads up to 2 pF |
 
 ## Results
 
-From the whole `.ci/run` in a fresh clone of commit cf73cf8 ("Pending: znode's CPU time
-after the extraction fix"), with an empty HOME, which ended SIGNOFF OPEN for both
-configurations. integ, the drawn core, is simulated from its extracted netlist in every
-bench, so the integ rows stand on the extracted core and the whole-filter rows on the
-filter with the drawn core inside. The other cells are schematics with estimated wire
-loads. signoff writes "met on the schematic" for every row of a configuration of kind
-models; its notes list the cells that it simulated from their schematics, and integ is not
-among them. The model rows compare the Verilog-A model with the transistor filter. The data
-sheet, [`doc/datasheet.md`](doc/datasheet.md), gives every row as min, typ and max with its
-curves.
+From the whole `.ci/run` in a fresh clone of commit RUNCOMMIT, with an empty HOME and a bare
+Python first on PATH, which ended SIGNOFF OPEN for both configurations. integ, the drawn
+core, is simulated from its extracted netlist in every bench, so the integ rows stand on the
+extracted core and the whole-filter rows on the filter with the drawn core inside. The other
+cells are schematics with estimated wire loads. signoff writes "met on the schematic" for
+every row of a configuration of kind models; its notes list the cells that it simulated from
+their schematics, and integ is not among them. The model rows compare the Verilog-A model
+with the transistor filter. The data sheet, [`doc/datasheet.md`](doc/datasheet.md), gives
+every row as min, typ and max with its curves.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| tuning_low, f at code 1 | at most 2.5 MHz | 2.119 MHz | ff_cold |
-| tuning_high, f at code 31 | at least 7.5 MHz | 7.710 MHz | ss_hot |
-| integ_phase, codes 2, 8, 18 (extracted core) | at most 2 deg | 0.890 deg | ss_cold, code 18 |
+| tuning_low, f at code 1 | at most 2.5 MHz | 2.144 MHz | ff_cold |
+| tuning_high, f at code 31 | at least 7.5 MHz | 7.796 MHz | ss_hot |
+| integ_phase, codes 2, 8, 18 (extracted core) | at most 2 deg | 0.922 deg | ff_cold, code 2 |
 | integ_g0, codes 2, 8, 18 (extracted core) | at least 30 dB | 35.3 dB | ss_cold, code 18 |
-| znode, 20 samples | at least 1.2 | 1.332 | ff_hot, sample 11 |
-| q, code nearest 5 MHz | 1.6 to 2.4 | 2.115 | ff_hot |
-| hd3, 200 mVpp out | at most -40 dBc | -51.7 dBc | ff_cold |
-| power, code 8 | at most 5 mW | 1.280 mW | tt |
-| typ_fc, code 8 | 4.75 to 5.25 MHz | 4.978 MHz | tt |
-| main_fc | at most 5% | 3.05% | ff_hot |
-| main_gain, burst | 3 to 9 dB | 5.31 dB | ss_cold |
-| stable, ring-down | at least 40 dB | 89.8 dB | ss_cold |
-| startup | at most 200 mV | 13.7 mV | ss_cold |
-| model_f0, model against transistors at codes 2, 8, 18 | at most 5% | 0.58% | ss_cold |
-| znode_reflect (project row), 20 samples | at most 5% | 0.73% | ff_hot, sample 15 |
-| typ_f2 (project row) | 2.375 to 2.625 MHz | 2.484 MHz | tt |
-| typ_f18 (project row) | 7.125 to 7.875 MHz | 7.623 MHz | tt |
-| typ_f2_mc (project row), 20 samples | 2.375 to 2.625 MHz | 2.308 MHz, missed in 3 samples, out of reach | tt, sample 14 |
-| typ_f8_mc (project row), 20 samples | 4.75 to 5.25 MHz | 4.719 MHz, missed in 1 sample, out of reach | tt, sample 14 |
-| typ_f18_mc (project row), 20 samples | 7.125 to 7.875 MHz | 7.767 MHz | tt, sample 4 |
-| tuning_low_mc (project row), 20 samples | at most 2.5 MHz | 2.241 MHz | ff_cold, sample 4 |
-| tuning_high_mc (project row), 20 samples | at least 7.5 MHz | 7.514 MHz | ss_hot, sample 14 |
-| model_step (project row), least rise from one code to the next | at least 0.5% | 1.39% | ff_cold |
+| znode, 20 samples | at least 1.2 | 1.341 | ff_hot, sample 4 |
+| q, code nearest 5 MHz | 1.6 to 2.4 | 2.121 | ff_hot |
+| hd3, 200 mVpp out | at most -40 dBc | -51.2 dBc | ff_cold |
+| power, code 8 | at most 5 mW | 1.289 mW | tt |
+| typ_fc, code 8 | 4.75 to 5.25 MHz | 5.035 MHz | tt |
+| main_fc | at most 5% | 2.44% | ss_cold |
+| main_gain, burst | 3 to 9 dB | 5.30 dB | ss_cold |
+| stable, ring-down | at least 40 dB | 90.0 dB | ss_hot |
+| startup | at most 200 mV | 13.8 mV | ss_cold |
+| model_f0, model against transistors at codes 2, 8, 18 | at most 5% | 0.62% | ff_cold |
+| znode_reflect (project row), 20 samples | at most 5% | 0.73% | ff_hot, sample 4 |
+| typ_f2 (project row) | 2.375 to 2.625 MHz | 2.514 MHz | tt |
+| typ_f18 (project row) | 7.125 to 7.875 MHz | 7.711 MHz | tt |
+| typ_f2_mc (project row), 20 samples | 2.375 to 2.625 MHz | 2.397 MHz | tt, sample 18 |
+| typ_f8_mc (project row), 20 samples | 4.75 to 5.25 MHz | 4.871 MHz | tt, sample 18 |
+| typ_f18_mc (project row), 20 samples | 7.125 to 7.875 MHz | 7.796 MHz | tt, sample 16 |
+| tuning_low_mc (project row), 20 samples | at most 2.5 MHz | 2.206 MHz | ff_cold, sample 1 |
+| tuning_high_mc (project row), 20 samples | at least 7.5 MHz | 7.680 MHz | ss_hot, sample 14 |
+| model_step (project row), least rise from one code to the next | at least 0.5% | 1.38% | ff_cold |
+| off_current (project row), VDD current at code 0 | at most 1 uA | 0.138 uA | ff_hot |
+| wakeup (project row), code 0 to the code nearest 5 MHz | at most 2 us | 1.32 us | tt |
+| skew_step (project row), code step skewed through 00000 | at most 0.5 dB | -0.084 dB | ss_cold |
 
-The code map holds at nominal but not over mismatch at typical: the sigma of f2 is 2.2 to
-2.8%, mostly from the output mirrors of P3 and N and the negres outputs. typ_f2_mc and
-typ_f8_mc stand in `signoff/pending` as out of reach, with their five recorded attempts
-(`doc/failures/code-map-mismatch.md` and `doc/failures/code-map-attempts/`). Stretch rows
-from the same run: integ_band_lo 0.83 MHz at ff_cold (met), integ_band_hi 20.2 MHz at ff_hot
-against 40 MHz (missed; a stretch row, printed by signoff and gating nothing), q_tight 2.12 at ff_hot (met).
-`signoff/integ.toml` passes drc, pex and its row (G0 of the drawn core at code 8), and its
-lvs item is pending under 'tool:'. Both planted circuit faults are caught: bmirror's copies
-left short (typ_fc) and bmirror's bit 2 leg left at two units (model_step). The layout fault
-is caught by the netgen match of `make lvs`. `doc/tune.png` and `doc/burst.png` show the
-tuning curves and the burst of `make typ` from the run of commit c11eeb9, drawn by
-`scripts/plot_curves.py`.
+Every row is met. The code-map rows at typical, which stood as out of reach in the release
+before, now hold over CI's 20 samples and over 40 more at another seed (`doc/f31_room.md`):
+the trimmed MIM centres f2 at 2.51 MHz and the new devices redraw the samples, but the sigma
+of f2 is still about 2%, so roughly one part in a hundred would miss the 5% window at code 2.
+Nominal f31 at ss_hot is 7.80 MHz, 6.8 sigma of its mismatch spread over 7.5 MHz. Stretch
+rows from the same run: integ_band_lo 0.84 MHz at ff_cold (met), integ_band_hi 19.4 MHz at
+ff_hot against 40 MHz (missed; a stretch row, printed by signoff and gating nothing),
+q_tight 2.12 at ff_hot (met). `signoff/integ.toml` passes drc, pex and its row (G0 of the
+drawn core at code 8), and its lvs item is pending under 'tool:'. The three planted circuit
+faults are caught: bmirror's copies left short (typ_fc), bmirror's bit 2 leg left at two
+units (model_step) and the I_B switch left on in power-down (off_current). The layout fault is
+caught by the netgen match of `make lvs`. Every sg13_hv finger is at most 10 um wide and
+every channel at most 10 um long, in the leaf netlists and the extracted core alike, checked
+by `make test`. `doc/tune.png` and `doc/burst.png` show the tuning curves and the burst of
+`make typ` from the run of commit c11eeb9, drawn by `scripts/plot_curves.py`; the data
+sheet's curves are current.
 
 Records of the runs outside CI: `doc/phase_sweep.md` (integ's phase error at every code and
-corner, within 1.02 deg on the extracted core), `doc/mc.md` (30-sample mismatch set),
-`doc/crossings.md` (the crossings of supply, temperature and passives) and `doc/model.md`
-(the model beside a 31-code transistor sweep, within 2.0% at every code).
+corner, within 1.09 deg on the extracted core), `doc/mc.md` (30-sample mismatch set),
+`doc/crossings.md` (the crossings of supply, temperature and passives), `doc/model.md`
+(the model beside a 31-code transistor sweep, within 2.1% at every code) and
+`doc/f31_room.md` (code 31 at ss_hot over 40 samples of another seed).
+
+## Power-down
+
+Code 0 powers the filter down. The code-zero detect `czdet` is a ratioed NOR whose weak load
+charges a 0.2 pF MOS capacitor, so PD rises 76 to 129 ns after the code reads 00000 and
+falls within a few ns of any bit rising; a code step whose bits pass through 00000 for a few
+ns does not fire it. PD opens bmirror's I_B reference, clamps sfbuf's bias off and parks
+VOUT at VSS, and two transmission gates (`pdswitch`) hold BP and LP at VREF. The code legs
+stop the I_SS copies and the DC sinks. The reference diode keeps carrying the 10 uA that the
+host forces into IREF.
+
+| Figure | Min | Max | Limit |
+|---|---|---|---|
+| VDD current 90 to 100 us after the step to code 0, IREF apart | 0.069 uA | 0.138 uA | at most 1 uA |
+| Wake-up to within 1 dB of the steady output, BP and LP from either rail | 1.10 us | 1.32 us | at most 2 us |
+| Delay from code 00000 to PD | 76 ns | 129 ns | |
+
+The first two rows are the `off` bench in the run named under Results, the delay is from
+`make datasheet-runs` at commit 158c477. The current still falls as 1/t at 100 us, because
+bias nodes that lose their current discharge by subthreshold conduction, so it bounds the
+settled figure from above. The detect's load draws 1.5 to 3.3 uA while the code is not 0 (an
+operating point of czdet alone at ss_hot, tt and ff_cold, commit afcf7e8).
 
 ## Drawn core
 
@@ -106,7 +137,7 @@ The integrating core integ (P1, negres, the BP R0 bank, rzero_bp and the MIM) is
 `layout/integ.tcl` with the kit's Magic generators and straight wires, and is 426.6 um x
 64.5 um (27,492 um2, the figure integ.area_um2 of `signoff run signoff/integ.toml`). From
 the left are negres, the R0 bank, P1 with rzero_bp in its free corner, and the MIM as one
-63.1 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
+62.8 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
 NMOS output mirror, the loop PMOS M3 and M4 beside the PMOS output mirror, and its PMOS bias
 row. M1 and M2 each sit in their own isolated p-well with its body on its source, and M3 and
 M4 each in an n-well on their source. The bias mirrors and the 1:1 output mirrors are pair
@@ -128,15 +159,15 @@ resistor, as the schematic has them.
 
 The integ bench at typical on the extracted core, with the schematic's figures in
 parentheses, from `signoff sim signoff/abalune.toml integ --corner tt` with and without
-`--schematic` at commit 112f1f1:
+`--schematic` at commit afcf7e8:
 
 | Code | G0 (dB) | fu (MHz) | Phase error (deg) | 5 deg band (MHz) |
 |---|---|---|---|---|
-| 2 | 38.2 (38.4) | 2.39 (2.36) | -0.02 (+0.42) | 0.35 to 17.5 (0.34 to 28.9) |
-| 8 | 37.6 (37.9) | 4.84 (4.81) | +0.08 (+0.50) | 0.74 to 37.2 (0.72 to 57.5) |
-| 18 | 36.9 (37.2) | 7.45 (7.45) | +0.09 (+0.51) | 1.16 to 56.5 (1.13 to 86.0) |
+| 2 | 38.2 (38.4) | 2.41 (2.39) | -0.09 (+0.40) | 0.35 to 16.5 (0.35 to 28.5) |
+| 8 | 37.6 (37.9) | 4.89 (4.87) | +0.02 (+0.48) | 0.74 to 35.2 (0.72 to 56.9) |
+| 18 | 36.9 (37.2) | 7.54 (7.54) | +0.03 (+0.49) | 1.17 to 53.7 (1.14 to 85.4) |
 
-The drawn core adds about 0.5 deg of lag at every code, mostly from about 65 fF of wiring on
+The drawn core adds about 0.5 deg of lag at every code, mostly from about 70 fF of wiring on
 P1's G1, G3, D2 and D4. rzero_bp's triode (152 um) was set on the extracted netlist, so the
 drawn core sits at -90 deg at typical and the schematic leads by 0.5 deg.
 
