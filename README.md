@@ -47,8 +47,9 @@ from the 1:2 ratio of ZB to ZA, and the centre gain is 2. Rx falls as I_SS rises
 
 ## Results
 
-From the whole `.ci/run` in a fresh clone of commit RUNCOMMIT, with an empty HOME and a bare
-Python first on PATH, which ended SIGNOFF OPEN for both configurations. integ, the drawn
+From the whole `.ci/run` in a fresh clone of commit f635b02, with an empty HOME and a bare
+Python first on PATH. `signoff/abalune.toml` ended SIGNOFF PASS and `signoff/integ.toml`
+SIGNOFF OPEN, with only its lvs item (pending under 'tool:') open. integ, the drawn
 core, is simulated from its extracted netlist in every bench, so the integ rows stand on the
 extracted core and the whole-filter rows on the filter with the drawn core inside. The other
 cells are schematics with estimated wire loads. signoff writes "met on the schematic" for
@@ -100,7 +101,7 @@ units (model_step) and the I_B switch left on in power-down (off_current). The l
 caught by the netgen match of `make lvs`. Every sg13_hv finger is at most 10 um wide and
 every channel at most 10 um long, in the leaf netlists and the extracted core alike, checked
 by `make test`. `doc/tune.png` and `doc/burst.png` show the tuning curves and the burst of
-`make typ` from the run of commit c11eeb9, drawn by `scripts/plot_curves.py`; the data
+`make typ` from the run named above, drawn by `scripts/plot_curves.py`; the data
 sheet's curves are current.
 
 Records of the runs outside CI: `doc/phase_sweep.md` (integ's phase error at every code and
@@ -134,8 +135,9 @@ operating point of czdet alone at ss_hot, tt and ff_cold, commit afcf7e8).
 ## Drawn core
 
 The integrating core integ (P1, negres, the BP R0 bank, rzero_bp and the MIM) is drawn by
-`layout/integ.tcl` with the kit's Magic generators and straight wires, and is 426.6 um x
-64.5 um (27,492 um2, the figure integ.area_um2 of `signoff run signoff/integ.toml`). From
+`layout/integ.tcl` with the kit's Magic generators and straight wires, and is 426.3 um x
+64.2 um (27,345 um2, the figure integ.area_um2 of `signoff run signoff/integ.toml` in the
+run named under Results). From
 the left are negres, the R0 bank, P1 with rzero_bp in its free corner, and the MIM as one
 62.8 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
 NMOS output mirror, the loop PMOS M3 and M4 beside the PMOS output mirror, and its PMOS bias
@@ -200,6 +202,15 @@ recipe, so signoff's post scripts and command benches run in it as well. KLayout
 KLayout's own Python. `make clean` keeps `.venv`. Every design run depends on the leaf netlists
 and on the drawn core's extraction, so a fresh clone builds both before it simulates.
 
+Both commands were run in fresh clones of commit f635b02 with an empty HOME and a Python that
+holds no package of the list first on PATH:
+
+```
+v=$(mktemp -d)/bare; python3 -m venv $v
+PATH=$v/bin:$PATH HOME=$(mktemp -d) make typ            # 32 s: fc_mhz 5.035, power_mw 1.289
+PATH=$v/bin:$PATH HOME=$(mktemp -d) CI=true bash .ci/run  # 558 s on 8 cores, green
+```
+
 `make device-range`, which `make test` runs before pytest, reads every leaf netlist and the
 extracted netlists (`EXTRACTED` in the Makefile) and lists each sg13_hv MOS whose finger width
 (w/ng) or channel length is over 10 um, the range that the kit's models cover. A netlist that is
@@ -231,10 +242,9 @@ signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pe
 venv` fails there. It checks that the machine's tools are there (OpenVAF among them), runs `make
 test`, which builds `.venv` and everything else from source (netlists, the layout, its extraction
 and netgen match), and prints `signoff/pending`. It runs with an empty HOME.
-The run named under Results took 295 s of wall time on an 8-core machine and 30.8 min of CPU
-time (29.0 min user, 1.8 min system), inside the plan's budget of 60 min of CPU. The run of
-commit 027741c, in a fresh clone beside the shared lock (which signoff then compares), gave
-the same table in 363 s and 37.8 min of CPU. Most of it
-goes to the znode bench (100 runs of about 8 s each with the drawn core, against the plan's
-2 s, listed in `signoff/pending`) and the code-map rows (100 tune runs). On 2 cores expect
-about 15 to 20 min.
+The run named under Results, in a fresh clone beside the shared lock (which signoff then
+compares), took 558 s of wall time on an 8-core machine and 42.0 min of CPU time (40.5 min
+user, 1.5 min system), inside the plan's budget of 60 min of CPU. Most of it goes to the
+znode bench (100 runs with the drawn core), the code-map rows (100 tune runs), the `off`
+bench (about 75 s a corner, three copies of the filter) and the faults, which rerun their
+rows at every corner. On 2 cores expect about 20 to 25 min.

@@ -32,7 +32,7 @@ V(BP)/V(VIN) = (s/(Rx C)) / (s^2 + s/(2 Rx C) + 1/(Rx C)^2), so f0 = 1/(2 pi Rx 
 | VSS | supply | ground, substrate |
 | VREF | analog input | common level of the conveyors, VDD/2 from the host through a decoupled low impedance |
 | IREF | current input | 10 uA reference current into the pin |
-| CODE4..CODE0 | digital input | static CMOS levels at VDD. Code 0 turns the filter off, codes 1 to 31 tune it |
+| CODE4..CODE0 | digital input | static CMOS levels at VDD. Code 0 powers the filter down, codes 1 to 31 tune it |
 | VIN | analog input | from the transducer, biased to VREF inside through R_B (about 25 kOhm) |
 | VOUT | analog output | source follower, about 0.8 V above VREF, for loads up to 2 pF |
 
@@ -46,7 +46,7 @@ V(BP)/V(VIN) = (s/(Rx C)) / (s^2 + s/(2 Rx C) + 1/(Rx C)^2), so f0 = 1/(2 pi Rx 
 
 VREF and VIN must never rise more than 0.3 V above VDD. M1 and M2 of every conveyor sit in isolated p-wells with the body on the source, and the well of a conveyor whose X or Y port is on VREF or VIN forms a p-n junction to its n-type isolation ring on VDD. When VREF or VIN is above an unpowered VDD, those junctions conduct into VDD (design review, finding C5). The start-up run below shows the current that flows when the host breaks this rating.
 
-The VDD maximum follows the kit. "SG13G2 Process Specification" (Rev. 1.2), Sections 2.4 (HV-NMOS) and 2.5 (HV-PMOS), gives VGS up to 3.3 V at 27 C as the maximum for the thick-oxide devices, with a drain breakdown of at least 5.3 V. The code switches of bmirror carry nearly the whole supply between gate and source, so the gate oxide sets the limit. The specification of this filter runs to 3.6 V, 10% above the kit's figure, and we take that as the absolute maximum with no margin above it. Note that the kit gives its rating for gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), while those code switches, the R0 bank switches and the rzero triode devices use 0.45 um.
+The 3.6 V maximum is the top of the supply range that this filter is specified for, not a figure taken from a kit document. The kit's process specification is on the machine as a PDF whose text could not be read with the project's tools, so no rating from it is quoted here. What the kit does show is that its thick-oxide IO cell library is characterised at 3.0 V (slow), 3.3 V (typical) and 3.6 V (fast) supplies, from the corner names of its Liberty files, which bears on 3.6 V as a supply for sg13_hv devices. The code switches of bmirror and the code-zero detect carry the whole supply between gate and source, so the gate oxide sets the limit, and we leave no margin above 3.6 V. Those switches, the R0 bank switches, the power-down switches and the rzero triode devices use 0.45 um gates.
 
 ## Operating conditions
 
@@ -76,62 +76,78 @@ Min and max are taken over the five corners and typ is the tt corner. Rows that 
 
 | Parameter | Min | Typ | Max | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Tuning: centre frequency at code 1 | 1.22 | 1.65 | 2.12 | at most 2.5 | MHz | whole filter |
-| Tuning: centre frequency at code 31 | 7.71 | 10.1 | 12.5 | at least 7.5 | MHz | whole filter |
-| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 2 | 0.0187 | 0.0187 | 0.849 | at most 2 | deg | integ, extracted |
-| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 8 | 0.0844 | 0.0844 | 0.809 | at most 2 | deg | integ, extracted |
-| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 18 | 0.0940 | 0.0940 | 0.890 | at most 2 | deg | integ, extracted |
+| Tuning: centre frequency at code 1 | 1.23 | 1.67 | 2.14 | at most 2.5 | MHz | whole filter |
+| Tuning: centre frequency at code 31 | 7.80 | 10.3 | 12.7 | at least 7.5 | MHz | whole filter |
+| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 2 | 0.0861 | 0.0861 | 0.922 | at most 2 | deg | integ, extracted |
+| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 8 | 0.0201 | 0.0201 | 0.773 | at most 2 | deg | integ, extracted |
+| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 18 | 0.0309 | 0.0309 | 0.859 | at most 2 | deg | integ, extracted |
 | Integrator DC gain, code 2 | 37.4 | 38.2 | 39.1 | at least 30 | dB | integ, extracted |
 | Integrator DC gain, code 8 | 36.4 | 37.6 | 38.8 | at least 30 | dB | integ, extracted |
 | Integrator DC gain, code 18 | 35.3 | 36.9 | 38.4 | at least 30 | dB | integ, extracted |
 | Q at the code nearest 5 MHz: 2 within 20% | 1.91 | 1.99 | 2.12 | at least 1.6, at most 2.4 | ratio | whole filter |
-| HD3 at 200 mVpp output, 5 MHz, code nearest 5 MHz | -68.3 | -56.9 | -51.7 | at most -40 | dBc | whole filter |
-| Power from VDD at code 8, typical, 3.3 V | tt only | 1.28 | tt only | at most 5 | mW | whole filter |
-| Main function at typical: code 8 centres the filter at 5 MHz within 5% | tt only | 4.98 | tt only | at least 4.75, at most 5.25 | MHz | whole filter |
-| Main function at every corner: the code nearest 5 MHz centres the filter within 5% of 5 MHz | 0.436 | 0.436 | 3.05 | at most 5 | % | whole filter |
-| Main function at every corner: centre gain 6 dB within 3 dB on the 8-cycle transducer burst, code nearest 5 MHz | 5.31 | 5.66 | 6.04 | at least 3, at most 9 | dB | whole filter |
-| Stability: the burst's ring-down 2 us after its end lies 40 dB below its peak | 89.8 | 90.8 | 93.0 | at least 40 | dB | whole filter |
-| Start-up: 40 us after a 10 us supply ramp, both integrating nodes sit within 200 mV of VREF | 8.11 | 11.6 | 13.7 | at most 200 | mV | whole filter |
-| Model: Verilog-A centre frequency against the transistors at codes 2, 8 and 18, worst | 0.274 | 0.346 | 0.584 | at most 5 | % | model beside the whole filter |
-| Stretch: lowest frequency of the band within 5 deg of -90, code 8 | 0.617 | 0.737 | 0.830 | at most 3 (stretch) | MHz | integ, extracted |
-| Stretch: highest frequency of the band within 5 deg of -90, code 8 | 20.2 | 37.2 | 60.5 | at least 40 (stretch) | MHz | integ, extracted |
+| HD3 at 200 mVpp output, 5 MHz, code nearest 5 MHz | -67.9 | -56.4 | -51.2 | at most -40 | dBc | whole filter |
+| Power from VDD at code 8, typical, 3.3 V | tt only | 1.29 | tt only | at most 5 | mW | whole filter |
+| Main function at typical: code 8 centres the filter at 5 MHz within 5% | tt only | 5.04 | tt only | at least 4.75, at most 5.25 | MHz | whole filter |
+| Main function at every corner: the code nearest 5 MHz centres the filter within 5% of 5 MHz | 0.621 | 0.700 | 2.44 | at most 5 | % | whole filter |
+| Main function at every corner: centre gain 6 dB within 3 dB on the 8-cycle transducer burst, code nearest 5 MHz | 5.30 | 5.67 | 6.09 | at least 3, at most 9 | dB | whole filter |
+| Stability: the burst's ring-down 2 us after its end lies 40 dB below its peak | 90.0 | 90.3 | 92.2 | at least 40 | dB | whole filter |
+| Start-up: 40 us after a 10 us supply ramp, both integrating nodes sit within 200 mV of VREF | 8.15 | 11.6 | 13.8 | at most 200 | mV | whole filter |
+| Model: Verilog-A centre frequency against the transistors at codes 2, 8 and 18, worst | 0.342 | 0.373 | 0.623 | at most 5 | % | model beside the whole filter |
+| Stretch: lowest frequency of the band within 5 deg of -90, code 8 | 0.621 | 0.742 | 0.836 | at most 3 (stretch) | MHz | integ, extracted |
+| Stretch: highest frequency of the band within 5 deg of -90, code 8 | 19.4 | 35.2 | 58.2 | at least 40 (stretch) | MHz | integ, extracted |
 | Stretch: Q 2 within 10% at the code nearest 5 MHz | 1.91 | 1.99 | 2.12 | at least 1.8, at most 2.2 (stretch) | ratio | whole filter |
-| Code map at typical: code 2 within 5% of 2.5 MHz | tt only | 2.48 | tt only | at least 2.375, at most 2.625 | MHz | whole filter |
-| Code map at typical: code 18 within 5% of 7.5 MHz | tt only | 7.62 | tt only | at least 7.125, at most 7.875 | MHz | whole filter |
-| Model: least rise of the centre frequency from one code to the next over codes 1 to 31, so the code map is monotonic | 1.39 | 1.47 | 1.56 | at least 0.5 | % | model beside the whole filter |
+| Code map at typical: code 2 within 5% of 2.5 MHz | tt only | 2.51 | tt only | at least 2.375, at most 2.625 | MHz | whole filter |
+| Code map at typical: code 18 within 5% of 7.5 MHz | tt only | 7.71 | tt only | at least 7.125, at most 7.875 | MHz | whole filter |
+| Model: least rise of the centre frequency from one code to the next over codes 1 to 31, so the code map is monotonic | 1.38 | 1.47 | 1.55 | at least 0.5 | % | model beside the whole filter |
+| Power-down: VDD current 90 to 100 us after the step to code 0, with the host's IREF counted apart | 0.0691 | 0.0810 | 0.138 | at most 1 | uA | whole filter |
+| Wake-up from code 0 to the code nearest 5 MHz under a 5 MHz tone, until the output stays within 1 dB of its steady amplitude, with BP and LP started at either rail | 1.10 | 1.32 | 1.32 | at most 2 | us | whole filter |
+| Code step 8 to 7 with its bits skewed by 5 ns through 00000: the output's largest amplitude excursion over that of a clean step, so the power-down detect ignores the glitch | -0.154 | -0.0999 | -0.0836 | at most 0.5 | dB | whole filter |
 
-Source: spec/values.csv of the whole .ci/run (signoff run signoff/abalune.toml) in a fresh clone with an empty HOME, commit cf73cf8.
+Source: spec/values.csv of the whole .ci/run (signoff run signoff/abalune.toml) in a fresh clone with an empty HOME, commit f635b02.
 
 
 Rows judged over mismatch, from the same run:
 
 | Row | Where | Samples | Least | Greatest | Limit | Unit |
 |---|---|---|---|---|---|---|
-| znode | tt, ss_cold, ss_hot, ff_cold, ff_hot | 100 | 1.33 | 2.24 | at least 1.2 | ratio |
-| znode_reflect | tt, ss_cold, ss_hot, ff_cold, ff_hot | 100 | 0.453 | 0.734 | at most 5 | % |
-| typ_f2_mc | tt | 20 | 2.31 | 2.59 | at least 2.375, at most 2.625 | MHz |
-| typ_f8_mc | tt | 20 | 4.72 | 5.10 | at least 4.75, at most 5.25 | MHz |
-| typ_f18_mc | tt | 20 | 7.35 | 7.77 | at least 7.125, at most 7.875 | MHz |
-| tuning_low_mc | ff_cold | 20 | 1.91 | 2.24 | at most 2.5 | MHz |
-| tuning_high_mc | ss_hot | 20 | 7.51 | 7.80 | at least 7.5 | MHz |
+| znode | tt, ss_cold, ss_hot, ff_cold, ff_hot | 100 | 1.34 | 2.26 | at least 1.2 | ratio |
+| znode_reflect | tt, ss_cold, ss_hot, ff_cold, ff_hot | 100 | 0.456 | 0.730 | at most 5 | % |
+| typ_f2_mc | tt | 20 | 2.40 | 2.58 | at least 2.375, at most 2.625 | MHz |
+| typ_f8_mc | tt | 20 | 4.87 | 5.09 | at least 4.75, at most 5.25 | MHz |
+| typ_f18_mc | tt | 20 | 7.54 | 7.80 | at least 7.125, at most 7.875 | MHz |
+| tuning_low_mc | ff_cold | 20 | 2.01 | 2.21 | at most 2.5 | MHz |
+| tuning_high_mc | ss_hot | 20 | 7.68 | 7.87 | at least 7.5 | MHz |
 
 The data-sheet benches add the following figures. They have no limits in the specification.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| Output noise, 1 to 10 MHz, code nearest 5 MHz | 162 | 179 | 210 | uV rms |
-| Dynamic range at 200 mVpp out, code nearest 5 MHz | 50.5 | 51.9 | 52.8 | dB |
-| Dynamic range at 200 mVpp out, code 2 | 50.8 | 52.1 | 53.0 | dB |
-| Dynamic range at 200 mVpp out, code 18 | 51.0 | 52.4 | 53.4 | dB |
-| Output noise density at its peak, code nearest 5 MHz | 84.1 | 95.9 | 113 | nV/rtHz |
-| Supply rejection at 1 MHz | 38.6 | 39.7 | 39.8 | dB |
-| Supply rejection at 5 MHz | 16.5 | 17.0 | 17.7 | dB |
-| Supply rejection at 10 MHz | 21.8 | 22.4 | 22.4 | dB |
-| Power from VDD at code 1 | 0.504 | 0.563 | 0.625 | mW |
-| Power from VDD at code 31 | 3.10 | 3.47 | 3.86 | mW |
-| Current drawn from VREF at code 31 | 11.1 | 12.3 | 13.5 | uA |
+| Output noise, 1 to 10 MHz, code nearest 5 MHz | 163 | 180 | 212 | uV rms |
+| Dynamic range at 200 mVpp out, code nearest 5 MHz | 50.5 | 51.9 | 52.7 | dB |
+| Dynamic range at 200 mVpp out, code 2 | 50.7 | 52.1 | 53.0 | dB |
+| Dynamic range at 200 mVpp out, code 18 | 51.0 | 52.4 | 53.5 | dB |
+| Output noise density at its peak, code nearest 5 MHz | 86.2 | 95.9 | 118 | nV/rtHz |
+| Supply rejection at 1 MHz | 38.5 | 39.6 | 39.8 | dB |
+| Supply rejection at 5 MHz | 16.0 | 16.7 | 17.2 | dB |
+| Supply rejection at 10 MHz | 21.6 | 22.1 | 22.3 | dB |
+| Power from VDD at code 1 | 0.509 | 0.571 | 0.637 | mW |
+| Power from VDD at code 31 | 3.10 | 3.48 | 3.88 | mW |
+| Current drawn from VREF at code 31 | 11.1 | 12.4 | 13.5 | uA |
 
-Source: benches noise,psrr,start_vref,power_code at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit d012a73 (whole filter). The code nearest 5 MHz, found at each corner by `benches/nearest.inc` with VIN driven from 1 kOhm, is tt 8, ss_cold 10, ss_hot 13, ff_cold 5, ff_hot 8.
+Source: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 158c477 (whole filter). The code nearest 5 MHz, found at each corner by `benches/nearest.inc` with VIN driven from 1 kOhm, is tt 8, ss_cold 9, ss_hot 13, ff_cold 5, ff_hot 7.
+
+## Power-down
+
+Code 0 powers the filter down. The code-zero detect asserts PD once the code has read 00000 for a while, and then MIS opens sfbuf's I_B reference, MC pulls sfbuf's bias gate to VDD and MK parks VOUT at VSS. Two transmission gates hold BP and LP at VREF, so no node of the filter is left to drift. The code legs are open at code 0, so the I_SS copies and the DC sinks carry no current. The reference diode keeps carrying the 10 uA that the host forces into IREF, which is the host's own current and is not counted below. Any bit that rises releases PD within a few ns, and the filter wakes up as its bias chain settles.
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| VDD current 90 to 100 us after the step to code 0 | 0.0691 | 0.138 | uA |
+| Wake-up to within 1 dB of the steady output, BP and LP started at either rail | 1.10 | 1.32 | us |
+| Delay from code 00000 to PD at 1.5 V | 76.2 | 129 | ns |
+| Largest output excursion of a code step skewed 5 ns through 00000, over a clean step's | -0.154 | -0.0836 | dB |
+
+The supply current still falls as 1/t at 100 us, because bias nodes that lose their current discharge through subthreshold conduction, so the figure bounds the settled current from above. Wake-up is measured under a 5 MHz tone from a 1 kOhm source at the code nearest 5 MHz, with the windowed peak-to-peak output, from BP and LP set at VDD and at VSS. Source of the first, second and fourth rows: spec/values.csv of the whole .ci/run (signoff run signoff/abalune.toml) in a fresh clone with an empty HOME, commit f635b02. Source of the delay: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 158c477 (whole filter).
 
 ## Curves
 
@@ -139,19 +155,19 @@ Source: benches noise,psrr,start_vref,power_code at tt,ss_cold,ss_hot,ff_cold,ff
 
 ![tuning](datasheet/tuning.png)
 
-Centre frequency against code at the five corners. Lines are the model and points are the transistor-level filter at codes 2, 8 and 18. The grey band is the 2.5 to 7.5 MHz range that codes 1 and 31 must span. Source: generated by make model-curves (scripts/model_bench.py) at commit 76f5dc9.
+Centre frequency against code at the five corners. Lines are the model and points are the transistor-level filter at codes 2, 8 and 18. The grey band is the 2.5 to 7.5 MHz range that codes 1 and 31 must span. Source: generated by make model-curves (scripts/model_bench.py) at commit afcf7e8.
 
 ### Integrator
 
 ![integ](datasheet/integ_bode.png)
 
-Open-loop response of the BP integrator at tt, loaded as in the filter. Source: bench integ at tt, commit d012a73 (integ, extracted).
+Open-loop response of the BP integrator at tt, loaded as in the filter. Source: bench integ at tt, commit 158c477 (integ, extracted).
 
 ### Transducer burst
 
 ![burst](datasheet/burst.png)
 
-Eight cycles of 50 mV at 5 MHz from the transducer model, code 8, tt. Source: bench typ at tt, commit d012a73 (whole filter).
+Eight cycles of 50 mV at 5 MHz from the transducer model, code 8, tt. Source: bench typ at tt, commit 158c477 (whole filter).
 
 ### Noise
 
@@ -161,19 +177,19 @@ VIN is driven from a 1 kOhm source, as in the tune and hd3 benches. The output d
 
 | Code | Peak at (MHz) | Output (nV/rtHz) | Input-referred (nV/rtHz) | Output, 1 to 10 MHz (uV rms) | DR (dB) |
 |---|---|---|---|---|---|
-| 8 | 4.79 | 95.9 | 52.1 | 179 | 51.9 |
-| 2 | 2.40 | 129 | 71.3 | 175 | 52.1 |
-| 18 | 7.41 | 80.2 | 43.1 | 170 | 52.4 |
+| 8 | 4.90 | 95.9 | 51.7 | 180 | 51.9 |
+| 2 | 2.45 | 129 | 70.8 | 176 | 52.1 |
+| 18 | 7.59 | 80.2 | 42.8 | 170 | 52.4 |
 
-Source: bench noise at tt, commit d012a73 (whole filter). Table from the same run at tt.
+Source: bench noise at tt, commit 158c477 (whole filter). Table from the same run at tt.
 
-The kit's rppd model makes thermal noise in ngspice's `.noise`. A lone rppd strip of 81.1 kOhm at tt (one bit-4 strip of r0bank_bp) shows 4kTR across it at 1 MHz within 0.001% at every corner. At tt, 5 MHz and the code nearest 5 MHz, the contributions of the 261 devices add up to the total within 0.001%. None of them is negative or not a number, so no fully-on switch shows the negative thermal noise that some kit models give. The rppd resistors give 0.0284% of the output noise power and the 1 kOhm source 0.634%. By block, the LP integrator gives 40.3%, the BP integrator 28.0%, P3 24.8% and the bias mirrors 4.45%.
+The kit's rppd model makes thermal noise in ngspice's `.noise`. A lone rppd strip of 81.1 kOhm at tt (one bit-4 strip of r0bank_bp) shows 4kTR across it at 1 MHz within 0.001% at every corner. At tt, 5 MHz and the code nearest 5 MHz, the contributions of the 289 devices add up to the total within 0.001%. None of them is negative or not a number, so no fully-on switch shows the negative thermal noise that some kit models give. The rppd resistors give 0.0282% of the output noise power and the 1 kOhm source 0.630%. By block, the LP integrator gives 40.7%, the BP integrator 27.8%, P3 24.7% and the bias mirrors 4.48%.
 
 ### Supply rejection
 
 ![psrr](datasheet/psrr.png)
 
-VDD carries the AC and VIN is AC-grounded through its 1 kOhm source, at the code nearest 5 MHz, tt. VREF, IREF and the code bits keep their DC values. The rejection is -20 log |VOUT/VDD|. The dashed line refers it to the input: the signal gain from the source over the gain from VDD. Source: bench psrr at tt, commit d012a73 (whole filter).
+VDD carries the AC and VIN is AC-grounded through its 1 kOhm source, at the code nearest 5 MHz, tt. VREF, IREF and the code bits keep their DC values. The rejection is -20 log |VOUT/VDD|. The dashed line refers it to the input: the signal gain from the source over the gain from VDD. Source: bench psrr at tt, commit 158c477 (whole filter).
 
 ### Third harmonic against output level
 
@@ -183,14 +199,14 @@ A 5 MHz sine through a 1 kOhm source at the code nearest 5 MHz. The source ampli
 
 | Level (mVpp) | tt swing (mVpp) | tt HD3 (dBc) | ff_cold swing (mVpp) | ff_cold HD3 (dBc) |
 |---|---|---|---|---|
-| 50 | 50.0 | -81.4 | 50.0 | -76.5 |
-| 100 | 99.7 | -69.2 | 99.7 | -64.3 |
-| 200 | 198 | -56.9 | 197 | -51.7 |
-| 300 | 292 | -49.4 | 288 | -43.7 |
-| 400 | 379 | -43.7 | 366 | -38.0 |
-| 500 | 456 | -39.4 | 428 | -33.9 |
+| 50 | 50.0 | -80.9 | 50.0 | -76.0 |
+| 100 | 99.7 | -68.8 | 99.6 | -63.8 |
+| 200 | 197 | -56.4 | 196 | -51.2 |
+| 300 | 290 | -48.9 | 285 | -43.4 |
+| 400 | 376 | -43.3 | 361 | -37.7 |
+| 500 | 451 | -39.0 | 421 | -33.7 |
 
-Source: bench hd3_level at tt,ff_cold, commit d012a73 (whole filter). Codes: tt 8, ff_cold 5.
+Source: bench hd3_level at tt,ff_cold, commit 158c477 (whole filter). Codes: tt 8, ff_cold 5.
 
 ### Power and VREF current against code
 
@@ -200,13 +216,13 @@ Power is VDD times the supply current, the 10 uA IREF included, from a 2 us tran
 
 | Code | IDD at tt (mA) | Power at tt (mW) | Power, max over corners (mW) | VREF current at tt (uA) | VREF current, max over corners (uA) |
 |---|---|---|---|---|---|
-| 1 | 0.170 | 0.563 | 0.625 | 0.130 | 0.312 |
-| 2 | 0.209 | 0.691 | 0.769 | 0.421 | 0.703 |
-| 8 | 0.388 | 1.28 | 1.43 | 2.42 | 3.00 |
-| 18 | 0.679 | 2.24 | 2.49 | 6.51 | 7.39 |
-| 31 | 1.05 | 3.47 | 3.86 | 12.3 | 13.5 |
+| 1 | 0.173 | 0.571 | 0.637 | 0.131 | 0.312 |
+| 2 | 0.212 | 0.700 | 0.782 | 0.423 | 0.705 |
+| 8 | 0.391 | 1.29 | 1.44 | 2.42 | 3.00 |
+| 18 | 0.682 | 2.25 | 2.51 | 6.53 | 7.40 |
+| 31 | 1.06 | 3.48 | 3.88 | 12.4 | 13.5 |
 
-Source: bench power_code at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit d012a73 (whole filter).
+Source: bench power_code at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 158c477 (whole filter).
 
 ## Start-up with VREF leading VDD
 
@@ -216,15 +232,15 @@ VREF (VDD/2 through 100 Ohm, 10 nF at the pin), IREF and the code bits are up fr
 
 | Corner | VREF current before VDD (mA) | VREF before VDD (V) | Into VDD, peak (mA) | VREF current, peak (mA) | VDD current, peak (mA) | VREF current at 60 us (uA) | VDD current at 60 us (mA) | BP, LP from VREF at 60 us (mV) | Starts |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4.30 | 1.22 | 4.29 | 4.30 | 0.477 | 2.74 | 0.388 | 11.6 | yes |
-| ss_cold | 2.87 | 1.21 | 2.86 | 2.87 | 0.429 | 3.12 | 0.380 | 13.7 | yes |
-| ss_hot | 3.07 | 1.19 | 3.04 | 3.07 | 0.421 | 3.36 | 0.381 | 13.7 | yes |
-| ff_cold | 5.68 | 1.23 | 5.66 | 5.68 | 0.572 | 2.05 | 0.396 | 8.93 | yes |
-| ff_hot | 5.83 | 1.22 | 5.77 | 5.83 | 0.540 | 2.42 | 0.396 | 8.11 | yes |
+| tt | 4.37 | 1.21 | 4.36 | 4.37 | 0.481 | 2.75 | 0.391 | 11.6 | yes |
+| ss_cold | 2.96 | 1.20 | 2.95 | 2.96 | 0.434 | 3.13 | 0.383 | 13.8 | yes |
+| ss_hot | 3.21 | 1.18 | 3.20 | 3.21 | 0.424 | 3.36 | 0.383 | 13.7 | yes |
+| ff_cold | 5.73 | 1.23 | 5.72 | 5.73 | 0.577 | 2.06 | 0.400 | 8.97 | yes |
+| ff_hot | 5.90 | 1.21 | 5.89 | 5.91 | 0.544 | 2.42 | 0.399 | 8.15 | yes |
 
-Source: bench start_vref at tt, commit d012a73 (whole filter). Table from benches noise,psrr,start_vref,power_code at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit d012a73.
+Source: bench start_vref at tt, commit 158c477 (whole filter). Table from benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 158c477.
 
-While VDD is still at 0 V, the isolated p-wells on VREF and VIN conduct into VDD. VREF draws 2.87 to 5.83 mA, almost all of it returning through the VDD pin, and sags to the level in the table across its 100 Ohm source. This breaks the absolute maximum rating, and the current is limited only by the host's VREF source. The filter starts at every corner once VDD is up, and the node levels at 60 us match those of the common ramp. The host should bring VREF up with or after VDD.
+While VDD is still at 0 V, the isolated p-wells on VREF and VIN conduct into VDD. VREF draws 2.96 to 5.90 mA, almost all of it returning through the VDD pin, and sags to the level in the table across its 100 Ohm source. This breaks the absolute maximum rating, and the current is limited only by the host's VREF source. The filter starts at every corner once VDD is up, and the node levels at 60 us match those of the common ramp. The host should bring VREF up with or after VDD.
 
 ## Layout of the integrating core
 
