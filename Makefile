@@ -115,7 +115,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_DIR = $(BUILD_DIR)/layout
 GDS = $(LAYOUT_DIR)/integ.gds
 INTEG_LEAVES = $(addprefix $(BUILD_DIR)/,cccii_p.spice negres.spice r0bank_bp.spice rzero_bp.spice)
-BENCH_CELLS = $(addprefix $(BUILD_DIR)/,bmirror.spice cccii_n.spice cccii_p.spice sfbuf.spice pdswitch.spice)
+BENCH_CELLS = $(addprefix $(BUILD_DIR)/,bmirror.spice cccii_n.spice cccii_p.spice sfbuf.spice pdswitch.spice ringq.spice)
 NETLISTS_OF = $(PYTHON) scripts/integ_netlists.py
 EXTRACTED = $(BUILD_DIR)/integ_extracted.spice
 DRAWN = $(EXTRACTED) $(BUILD_DIR)/integ_schematic.spice $(BUILD_DIR)/integ_loads.spice
@@ -133,10 +133,17 @@ $(GDS): layout/integ.tcl scripts/extblock.py
 	@test -s $@ || { tail -20 $(LAYOUT_DIR)/magic.log >&2; echo "$@: no GDS written" >&2; exit 1; }
 	klayout -zz -rd gds=$@ -r scripts/extblock.py
 
-$(LAYOUT_DIR)/integ_magic.spice $(LAYOUT_DIR)/integ_lvs.spice &: $(GDS) layout/extract.tcl
+# A Tcl error in the well probe ends the script before the wells' nets are all written, and
+# Magic still exits 0: the file is written afresh and its lines are counted against the
+# layout's list of wells.
+$(LAYOUT_DIR)/integ_magic.spice $(LAYOUT_DIR)/integ_lvs.spice $(LAYOUT_DIR)/integ_wellnets.txt &: $(GDS) layout/extract.tcl
+	rm -f $(LAYOUT_DIR)/integ_wellnets.txt
 	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
 	@test -s $(LAYOUT_DIR)/integ_magic.spice -a -s $(LAYOUT_DIR)/integ_lvs.spice \
 		|| { tail -20 $(LAYOUT_DIR)/extract.log >&2; echo "Magic wrote no netlist of integ" >&2; exit 1; }
+	@test -f $(LAYOUT_DIR)/integ_wellnets.txt \
+		&& test "$$(wc -l < $(LAYOUT_DIR)/integ_wellnets.txt)" -eq "$$(wc -l < $(LAYOUT_DIR)/integ_wells.txt)" \
+		|| { tail -20 $(LAYOUT_DIR)/extract.log >&2; echo "Magic read the nets of not every isolated well" >&2; exit 1; }
 
 $(BUILD_DIR)/integ_reference.spice $(BUILD_DIR)/integ_schematic.spice &: $(INTEG_LEAVES) spice/integ.spice scripts/integ_netlists.py | $(VENV_READY)
 	$(NETLISTS_OF) reference -o $(BUILD_DIR)/integ_reference.spice
@@ -145,8 +152,8 @@ $(BUILD_DIR)/integ_reference.spice $(BUILD_DIR)/integ_schematic.spice &: $(INTEG
 $(BUILD_DIR)/integ_loads.spice: $(BENCH_CELLS) scripts/integ_netlists.py | $(VENV_READY)
 	$(NETLISTS_OF) loads -o $@
 
-$(BUILD_DIR)/integ_extracted.spice: $(LAYOUT_DIR)/integ_magic.spice scripts/integ_netlists.py | $(VENV_READY)
-	$(NETLISTS_OF) extracted --magic $< --wells $(LAYOUT_DIR)/integ_wells.txt -o $@
+$(BUILD_DIR)/integ_extracted.spice: $(LAYOUT_DIR)/integ_magic.spice $(LAYOUT_DIR)/integ_wellnets.txt $(INTEG_LEAVES) spice/integ.spice scripts/integ_netlists.py | $(VENV_READY)
+	$(NETLISTS_OF) extracted --magic $< --wells $(LAYOUT_DIR)/integ_wellnets.txt -o $@
 
 # netgen on the kit's setup: Magic's extraction against the schematic without its isolated-well
 # boxes, which signoff's own LVS cannot read. Any mismatch, property errors included, fails.

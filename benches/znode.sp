@@ -16,11 +16,12 @@ vreflp vreflp 0 {vdd/2}
 
 xbias vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib snkin bp lp vdd bmirror
 rsnkin vin snkin 1
-xbp vdd 0 vin bp vrefbp iss1 iss4 code4 code3 code2 code1 code0 integ
-xlp vdd 0 vinn lp bp vreflp iss3 iss5 code4 code3 code2 code1 code0 integn
+xrq vdd 0 vq ringq
+xbp vdd 0 vin bp vrefbp iss1 iss4 code4 code3 code2 code1 code0 vq integ
+xlp vdd 0 vinn lp bp vreflp iss3 iss5 code4 code3 code2 code1 code0 vq integn
 * N's Y load on BP: held apart from N itself, so the filter's ZB damping is not counted as node load
-xyn vdd 0 bp vrefo vrefo vrefo tiss3 cccii_n
-xp3 vdd 0 lp vrefo bp iss2 cccii_p
+xyn vdd 0 bp vrefo vrefo vrefo tiss3 vq cccii_n
+xp3 vdd 0 lp vrefo bp iss2 vq cccii_p
 xbuf vdd 0 bp vout ib 0 vdd sfbuf
 cload vout 0 2p
 
@@ -28,9 +29,9 @@ cload vout 0 2p
 vtbp tbp 0 dc {vdd/2} ac 1
 vtlp tlp 0 dc {vdd/2} ac 1
 xbias2 vdd 0 iref code4 code3 code2 code1 code0 tiss1 tiss2 tiss3 tiss4 tiss5 tib tsnk1 tsnk2 tsnk3 vdd bmirror
-xtnbp vdd 0 tbp txbp tiss4 negres
+xtnbp vdd 0 tbp txbp tiss4 vq negres
 xtkbp txbp vref 0 code4 code3 code2 code1 code0 r0bank_bp
-xtnlp vdd 0 tlp txlp tiss5 negres
+xtnlp vdd 0 tlp txlp tiss5 vq negres
 xtklp txlp vref 0 code4 code3 code2 code1 code0 r0bank_lp
 
 .control

@@ -10,8 +10,10 @@ about 0.15 V at code 8} 260 215 0 0 0.25 0.25 {}
 T {sinks I_SS from M3, Vdsat under
 0.15 V at code 8} 1080 245 0 0 0.25 0.25 {}
 T {feeds I_SS to M9} 620 245 0 0 0.25 0.25 {}
-T {bias diode, wide for low Vdsat
-in M10, long for matching} 660 -405 0 0 0.25 0.25 {}
+T {bias diode, 4.5 um fingers: half the
+width of a low-Vdsat choice, so that M10's
+drain junction on G1 and P9's load are
+halved; long for matching} 660 -405 0 0 0.25 0.25 {}
 T {sources I_SS into M1, keeps
 0.6 V at ss_hot code 31} 1110 -455 0 0 0.25 0.25 {}
 T {loop diode, Vov about 0.17 V
@@ -23,9 +25,9 @@ T {X follower equal to M1, so Vx = Vy
 at I_SS. gm2 + gm4 sets 1/Rx} 1520 -275 0 0 0.25 0.25 {}
 T {X follower equal to M3} 1440 40 0 0 0.25 0.25 {}
 T {p-well of M1,
-ring on VDD} 820 40 0 0 0.25 0.25 {}
+ring on the quiet VQ} 820 40 0 0 0.25 0.25 {}
 T {p-well of M2,
-ring on VDD} 1500 -200 0 0 0.25 0.25 {}
+ring on the quiet VQ} 1500 -200 0 0 0.25 0.25 {}
 T {mirror diode, Vov about 0.18 V at
 code 8, so M2 keeps its Vdsat at
 ss_hot code 31} 1500 -405 0 0 0.25 0.25 {}
@@ -54,6 +56,10 @@ T {Translinear CCCII with two inverted outputs. The cross mirrors M14 to M19 tur
 output currents around, so ZA carries -i_x and ZB carries half of it, which sets Q = 2.
 I_SS is 1 uA a code step. M1 and M2 sit in isolated p-wells with their bodies on their
 sources, so the stack above VREF has no body effect and VREF can stay at VDD/2.} 40 400 0 0 0.3 0.3 {}
+T {bypass of P9 to VDD, 18 fingers
+10u x 10u, about 7 pF at Vsg 0.87 V:
+P9 follows VDD at f0, so M10 adds
+no supply current to G1} 160 -825 0 0 0.25 0.25 {}
 N 40 -520 580 -520 {}
 N 580 -520 1020 -520 {}
 N 1020 -520 1420 -520 {}
@@ -219,8 +225,8 @@ C {devices/ipin.sym} 40 100 0 0 {name=p7 lab=ISS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 1 {name=M11 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M12 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=M13 w=38u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -420 0 1 {name=M9 w=108u l=4u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -420 0 0 {name=M10 w=108u l=4u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -420 0 1 {name=M9 w=54u l=4u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -420 0 0 {name=M10 w=54u l=4u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -240 0 1 {name=M1 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 1 {name=M3 w=21u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -240 0 0 {name=M2 w=7u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -243,11 +249,11 @@ C {sg13g2_pr/cap_cpara.sym} 2740 -90 0 0 {name=CW3 C=15f model=cparasitic spicep
 C {sg13g2_pr/cap_cpara.sym} 3060 -90 0 0 {name=CW4 C=15f model=cparasitic spiceprefix=X}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l1 lab=ISS}
 C {devices/lab_pin.sym} 720 -120 0 0 {name=l2 lab=Y}
-C {devices/lab_pin.sym} 860 -60 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 860 -60 0 0 {name=l3 lab=VQ}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} 760 -60 0 0 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 1760 -120 0 1 {name=l6 lab=X}
-C {devices/lab_pin.sym} 1520 -60 0 0 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 1520 -60 0 0 {name=l7 lab=VQ}
 C {devices/lab_pin.sym} 1560 0 0 0 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 1680 -60 0 0 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 2740 -60 0 0 {name=l10 lab=VSS}
@@ -264,3 +270,9 @@ C {devices/lab_pin.sym} 2340 -300 0 0 {name=l20 lab=F}
 C {devices/lab_pin.sym} 2340 80 0 0 {name=l21 lab=E}
 C {devices/lab_pin.sym} 2900 -420 0 0 {name=l22 lab=F}
 C {devices/lab_pin.sym} 2900 200 0 0 {name=l23 lab=E}
+C {devices/iopin.sym} 40 -620 0 1 {name=p8 lab=VQ}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -700 0 0 {name=MC9 w=180u l=10u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 -700 0 0 {name=l30 lab=P9}
+C {devices/lab_pin.sym} 440 -730 0 1 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 440 -670 0 1 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 440 -700 0 1 {name=l33 lab=VDD}

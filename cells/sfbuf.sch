@@ -16,6 +16,10 @@ load on OUT} 780 -65 0 0 0.25 0.25 {}
 T {PMOS source follower from BP to the 2 pF output. 100 uA gives about 1 mS, so the
 output pole sits near 80 MHz and the 6 uA of load current at 200 mVpp stays small.
 In power-down MC holds IB at VDD and MK parks OUT at VSS, so MF stays off whatever BP does.} 40 200 0 0 0.3 0.3 {}
+T {bypass of IB to VDD, 25 fingers
+10u x 10u, about 10 pF: IB follows VDD
+at f0, so MB2 adds no supply current
+to OUT} 380 -445 0 0 0.25 0.25 {}
 N 40 -300 280 -300 {}
 N 280 -300 580 -300 {}
 N 280 -300 280 -230 {}
@@ -78,3 +82,8 @@ C {devices/lab_pin.sym} 780 -10 0 1 {name=l8 lab=OUT}
 C {devices/lab_pin.sym} 780 90 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 720 40 0 0 {name=l10 lab=PD}
 C {devices/lab_pin.sym} 800 40 0 1 {name=l11 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -400 0 0 {name=MCB w=250u l=10u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -400 0 0 {name=l30 lab=IB}
+C {devices/lab_pin.sym} 460 -430 0 1 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 460 -370 0 1 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 460 -400 0 1 {name=l33 lab=VDD}

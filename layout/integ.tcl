@@ -3,7 +3,8 @@
 
 # SIZES (um, from the leaf netlists)
 set bias_n_w 38;   set bias_n_l 4;   set bias_n_ng 4     ;# M11-M13
-set bias_p_w 108;  set bias_p_l 4;   set bias_p_ng 12    ;# M9, M10
+set bias_p_w 54;   set bias_p_l 4;   set bias_p_ng 12    ;# M9, M10
+set cap_w 10;      set cap_l 10;     set cap_ng 18       ;# MC9, P9's bypass to VDD, two rows
 set loop_n_w 7;    set loop_n_l 1                        ;# M1, M2
 set loop_p_w 21;   set loop_p_l 1;   set loop_p_ng 4     ;# M3, M4
 set out_p_w 20;    set out_p_l 1                         ;# P1 M5, M6
@@ -17,6 +18,7 @@ set mt_w 152;      set mt_l 0.45;    set mt_ng 16        ;# rzero MT, an even fi
 set md_w 10.5;     set md_l 2;       set md_ng 2         ;# rzero MD
 set mb_w 9.5;      set mb_l 4                            ;# rzero MB
 set cap_side 62.8
+set cc4_side 5.15                                        ;# CC4, 40 fF from D4 to VDD
 
 # Matched pairs are split into pair units (two fingers round a shared drain), so that A and B
 # can be interleaved with sources between them.
@@ -203,7 +205,7 @@ proc isolated {x1 y1 x2 y2} {
 proc conveyor {name kind} {
     foreach v {bias_n_w bias_n_l bias_n_ng bias_p_w bias_p_l bias_p_ng loop_n_w loop_n_l
                loop_p_w loop_p_l loop_p_ng out_p_w out_p_l out_n_w out_n_l neg_p_w neg_n_w
-               neg_ratio unit_pairs drawing at} { global $v }
+               neg_ratio unit_pairs cap_w cap_l cap_ng cc4_side drawing at} { global $v }
     set drawing $name
     load $name
     box values 0 0 0 0
@@ -218,7 +220,7 @@ proc conveyor {name kind} {
     set box_top [expr {$yc + $w_c + 1.4}]
     set y_d2 [expr {$box_top + 0.7}]
     set y_d4 [expr {$box_top + 1.3}]
-    set yb [expr {$box_top + 3.0}]
+    set yb [expr {$box_top + 3.3}]
     set y_tc [expr {$yc - 0.9}]
     if {$kind eq "p1"} {
         set units [expr {2 * $unit_pairs}]
@@ -303,7 +305,7 @@ proc conveyor {name kind} {
     wire m4 $x_g3 $y_g3e $x_g3 $y_g3
     via $x_g3 $y_g3e 3 4
     via $x_g3 $y_g3 3 4
-    set y_g1a [expr {$ya + [per $w_a 2]}]
+    set y_g1a [expr {$ya + $w_a - 0.4}]
     wire m4 $x_g1 $y_g1 $x_g1 $y_g1a
     via $x_g1 $y_g1 3 4
     via $x_g1 $y_g1a 3 4
@@ -315,7 +317,7 @@ proc conveyor {name kind} {
     set at(x_y) [expr {$x1 + 1.0}]
     set at(y_tc) $y_tc
     set at(x_x) [expr {$x2 + 1.0}]
-    set at(nets) [list G3 $x_g3 [expr {$y_g3 - 1.0}] G1 $x_g1 [expr {$y_g1 + 1.0}] \
+    set at(nets_$name) [list G3 $x_g3 [expr {$y_g3 - 1.0}] G1 $x_g1 [expr {$y_g1 + 1.0}] \
         D2 $x_d2 [expr {$y_d2 - 0.8}] D4 $x_d4 [expr {$y_d4 + 0.8}]]
 
     # output mirrors: 1:1 pair units interleaved (P1), or 8:1 unit fingers with the output
@@ -347,7 +349,7 @@ proc conveyor {name kind} {
     }
     set x_end [expr {[lindex $islands end 0] + [span [lindex $islands end 1] $l]}]
     set x_p9 [expr {$x_end + 1.7}]
-    set x_z [expr {$x_end + 2.7}]
+    set x_z [expr {$x_end + 4.7}]
     foreach type {pmos nmos} y0 [list $yb $yc] w $widths {
         if {$type eq "pmos"} {
             set y_rail [expr {$y0 + $w + 0.9}]
@@ -415,6 +417,31 @@ proc conveyor {name kind} {
     via $x_p9 $y_p9 3 4
     via $x_p9 $y_p9a 3 4
     wire m4 $x_p9 $y_p9 $x_p9 $y_p9a
+    lappend at(nets_$name) P9 $x_p9 [expr {$y_p9 + 1.0}]
+
+    # P9's bypass MC9 above the bias row, in its n-well: rows of 10 um fingers with every
+    # source and drain on a VDD rail and the gates strapped to P9's riser
+    set l $cap_l; set w $cap_w; set nf [expr {$cap_ng / 2}]
+    set y0 [expr {$rail + 3.4}]
+    set columns {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend columns $i }
+    set cap_rails {}
+    foreach row {a b} {
+        fingers mc9$row pmos $x0 $y0 $w $l $nf
+        set cap_rail [expr {$y0 + $w + 0.9}]
+        tap n [expr {$x0 + 0.07}] [expr {$x0 + [span $nf $l] - 0.07}] $cap_rail
+        to_rail $x0 $y0 $w $l $columns $cap_rail
+        set yg [gate_row pmos $y0 $w]
+        gate_strap pmos $x0 $y0 $w $l 0 [expr {$nf - 1}] [gate $x0 $l 0] [gate $x0 $l [expr {$nf - 1}]]
+        via $x_p9 $yg 3 4
+        set y_p9top $yg
+        lappend cap_rails $cap_rail
+        set y0 [expr {$cap_rail + 3.4}]
+    }
+    rect nwell [expr {$x0 - 0.62}] $rail [expr {$x0 + [span $nf $l] + 0.62}] [expr {$cap_rail + 0.84}]
+    wire m4 $x_p9 $y_p9a $x_p9 $y_p9top
+    set y_top $cap_rail
+    set at(top) $cap_rail
 
     # D2 to the PMOS mirror, D4 to the NMOS mirror, across the channel
     set xs2 [expr {$xo + 0.4}]; set xs4 [expr {$xo - 0.7}]
@@ -430,19 +457,37 @@ proc conveyor {name kind} {
     wire m4 $xs4 $y_g4 $xs4 $y_d4
     via $xs4 $y_g4 3 4
 
-    # supplies: mirror rails to the bias rails, the isolated-well rings to VDD
+    # supplies: mirror rails to the bias rail and MC9's rails; the isolated-well rings rise on
+    # Metal4 to the quiet ring supply VQ above the cell
     set xs [expr {$xo + 1.0}]
     via $xs $y_tc 1 4
     via $xs 1.0 1 4
     wire m4 $xs 1.0 $xs $y_tc
     via $xs $y_vdd 1 4
-    via $xs $y_top 1 4
+    via $xs $at(vdd) 1 4
+    foreach y $cap_rails { via $xs $y 1 4 }
     wire m4 $xs $y_vdd $xs $y_top
     set yr [expr {$box_top - 0.8}]
     via $x_ring $yr 1 4
-    wire m4 $x_ring $yr $x_ring $y_vdd
-    via $x_ring $y_vdd 3 4
-    wire m3 $x_ring $y_vdd $xs $y_vdd
+    set at(x_ring) $x_ring
+    set at(y_ring) $yr
+
+    # CC4, D4's 40 fF to VDD: a MIM over the bias row, its Metal5 plate on the VDD riser at xs
+    # and its top plate on TopMetal1, which enters from below over D4's Metal5 from xs4
+    set xc [expr {$xs - 1.0}]; set yc $ya
+    box values [um $xc] [um $yc] [um $xc] [um $yc]
+    magic::gencell sg13g2::cap_cmim cc4 w $cc4_side l $cc4_side doports 0
+    flatten -doinplace cc4
+    set plate [expr {$cc4_side + 1.2}]
+    via $xs [expr {$yc + 1.0}] 4 5
+    set y_t [expr {$yc - 1.5}]
+    set x_t [expr {$xc + $plate / 2.0}]
+    via $xs4 $y_d4 4 5
+    wire m5 $xs4 $y_d4 $xs4 $y_t
+    wire m5 $xs4 $y_t $x_t $y_t
+    rect m5 [expr {$x_t - 0.5}] [expr {$y_t - 0.5}] [expr {$x_t + 0.5}] [expr {$y_t + 0.5}]
+    rect via5 [expr {$x_t - 0.31}] [expr {$y_t - 0.31}] [expr {$x_t + 0.31}] [expr {$y_t + 0.31}]
+    wire m6 $x_t $y_t $x_t [expr {$yc + $plate / 2.0}] 2.0
     set at(x_free) [expr {$x_z + 3.0}]
     set at(yb) $yb
 }
@@ -631,8 +676,9 @@ via $at(x_x) 2.0 3 4
 wire m3 $at(x_x) 2.0 [expr {$x_bank - 1.0}] 2.0
 
 # OUT on Metal5 above the rows, up to TopMetal1 at the MIM's top plate
-set y_out [expr {$at(vdd) + 3.0}]
-set y_vref [expr {$at(vdd) + 4.5}]
+set y_out [expr {$at(top) + 3.0}]
+set y_vref [expr {$at(top) + 4.5}]
+set y_vq [expr {$at(top) + 6.0}]
 set x_via [expr {$x_cap - 1.5}]
 foreach {x y} [list $at(x_y) $at(loop_rail) $at(zx_neg) $at(z_neg) [expr {$x_p1 + $at(zx_p1)}] $at(z_p1)] {
     wire m4 $x $y $x $y_out
@@ -642,6 +688,7 @@ wire m5 $at(x_y) $y_out $x_via $y_out
 rect m5 [expr {$x_via - 0.5}] [expr {$y_out - 0.5}] [expr {$x_via + 0.5}] [expr {$y_out + 0.5}]
 rect via5 [expr {$x_via - 0.31}] [expr {$y_out - 0.31}] [expr {$x_via + 0.31}] [expr {$y_out + 0.31}]
 wire m6 $x_via $y_out [expr {$x_cap + 3.0}] $y_out 2.0
+wire m6 [expr {$x_cap + 3.0}] $y_out [expr {$x_cap + 3.0}] [expr {$cap_side / 2.0}] 2.0
 
 # VREF: P1 X, the bank's REF and rzero's n-well
 foreach {x y} [list [expr {$x_p1 + $at(x_x)}] $at(loop_rail) [expr {$x_bank + $bank_ref_x}] $bank_ref_y [expr {$x_p1 + $at(vref)}] $at(vref_y)] {
@@ -652,7 +699,14 @@ wire m5 [expr {$x_bank + $bank_ref_x}] $y_vref [expr {$x_p1 + $at(vref)}] $y_vre
 
 # IN: P1 Y to the top edge
 set x_in [expr {$x_p1 + $at(x_y)}]
-wire m4 $x_in $at(loop_rail) $x_in [expr {$y_vref + 1.5}]
+wire m4 $x_in $at(loop_rail) $x_in [expr {$y_vq + 1.5}]
+
+# VQ: each cell's ring riser up to Metal5 above the rows
+foreach x [list [expr {$x_neg + $at(x_ring)}] [expr {$x_p1 + $at(x_ring)}]] {
+    wire m4 $x $at(y_ring) $x $y_vq
+    via $x $y_vq 4 5
+}
+wire m5 [expr {$x_neg + $at(x_ring)}] $y_vq [expr {$x_p1 + $at(x_ring)}] $y_vq
 
 # RS: MT drains to the MIM's bottom plate
 via [expr {$x_p1 + $at(rs_end)}] $at(rs) 3 5
@@ -673,7 +727,8 @@ proc pin {name layer x y} {
 }
 pin VDD m1 2.0 $at(vdd)
 pin VSS m1 2.0 1.0
-pin IN m4 $x_in [expr {$y_vref + 1.3}]
+pin IN m4 $x_in [expr {$y_vq + 1.3}]
+pin VQ m5 [expr {$x_neg + $at(x_ring) + 1.0}] $y_vq
 pin OUT m5 [expr {$at(x_y) + 1.0}] $y_out
 pin VREF m5 [expr {$x_p1 + $at(x_x) + 1.0}] $y_vref
 pin ISS m3 [expr {$x_p1 + $at(iss_end) + 1.0}] $at(iss)
@@ -681,18 +736,23 @@ pin ISSN m3 $at(iss_end) $at(iss)
 foreach k {4 3 2 1 0} { pin CODE$k m4 [expr {$x_bank + [dict get $codes $k]}] 0.2 }
 box values [um [expr {$at(x_x) - 0.1}]] 5um [um [expr {$at(x_x) + 0.1}]] 5.2um
 label NX c m4
-foreach {net x y} $at(nets) {
-    box values [um [expr {$x_p1 + $x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x_p1 + $x + 0.1}]] [um [expr {$y + 0.1}]]
-    label xp1_$net c m4
+foreach {cell x0} [list neg $x_neg p1 $x_p1] {
+    foreach {net x y} $at(nets_$cell) {
+        box values [um [expr {$x0 + $x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x0 + $x + 0.1}]] [um [expr {$y + 0.1}]]
+        label x${cell}_$net c m4
+    }
 }
 save integ
 
-# isolated wells for the extracted netlist: the net of each p-well and its ring's outer size
+# isolated wells for the extraction: a point on each p-well clear of its ring and devices, a
+# point on its n-well ring, and the ring's outer size. layout/extract.tcl reads the nets there.
 set wells [open integ_wells.txt w]
-foreach {cell nets} {neg {OUT NX} p1 {IN VREF}} {
-    foreach ring $rings($cell) net $nets {
+foreach {cell x} [list neg $x_neg p1 $x_p1] {
+    foreach ring $rings($cell) {
         lassign $ring x1 y1 x2 y2
-        puts $wells [format "%s %.2f %.2f" $net [expr {$x2 - $x1 + 1.61}] [expr {$y2 - $y1 + 1.61}]]
+        set ym [expr {($y1 + $y2) / 2.0}]
+        puts $wells [format "%.3f %.3f %.3f %.3f %.2f %.2f" [expr {$x + $x1 + 0.9}] $ym \
+            [expr {$x + $x1 - 0.5}] $ym [expr {$x2 - $x1 + 1.61}] [expr {$y2 - $y1 + 1.61}]]
     }
 }
 close $wells

@@ -73,7 +73,10 @@ def choice(*allowed):
 RECORDS = {
     "noise": {"point": choice(*NOISE_POINTS), "code": code, "frequency_hz": positive,
               "output_nv_rthz": positive, "input_nv_rthz": positive},
-    "psrr": {"frequency_hz": positive, "signal_gain_db": number, "supply_gain_db": number, "psrr_db": number},
+    "psrr": {"frequency_hz": positive, "signal_gain_db": number, "supply_gain_db": number, "psrr_db": number,
+             "psrr_vref_half_db": number},
+    "psrr_split": {"corner": choice(*CORNERS), "group": nonempty, "share_1mhz_pct": number,
+                   "share_5mhz_pct": number, "share_10mhz_pct": number},
     "hd3_level": {"corner": nonempty, "code": code, "level_mvpp": positive, "vout_pp_mv": positive,
                   "hd3_dbc": number},
     "startup_vref": {"time_us": number, "vdd_v": number, "vref_v": number, "vin_v": number, "bp_v": number,
@@ -343,6 +346,7 @@ def curves(records, out):
     f = [x / 1e6 for x in psrr.column("frequency_hz")]
     figure, axis = plt.subplots(figsize=size)
     axis.semilogx(f, psrr.column("psrr_db"), label="VDD to VOUT, rejection")
+    axis.semilogx(f, psrr.column("psrr_vref_half_db"), ":", label="with VREF made from VDD/2")
     relative = [s - p for s, p in zip(psrr.column("signal_gain_db"), psrr.column("supply_gain_db"))]
     axis.semilogx(f, relative, "--", label="referred to the input (signal gain over supply gain)")
     axis.set_xlabel("frequency (MHz)")
@@ -669,7 +673,53 @@ def document(records, figures, rows, corners):
     add("")
     add("VDD carries the AC and VIN is AC-grounded through its 1 kOhm source, at the code nearest 5 MHz, tt. "
         "VREF, IREF and the code bits keep their DC values. The rejection is -20 log |VOUT/VDD|. The dashed "
-        "line refers it to the input: the signal gain from the source over the gain from VDD. " + source(records["psrr"], WHOLE))
+        "line refers it to the input: the signal gain from the source over the gain from VDD. The dotted line "
+        "takes VREF from VDD/2 through the bench's 100 Ohm and 10 nF, as a plain divider on the host would. "
+        + source(records["psrr"], WHOLE))
+    add("")
+    psrr_low, psrr_high = row_span("psrr_f0")
+    need = math.ceil(max(entry["value"] for entry in values.rows
+                         if entry["row"] == "psrr_f0" and "sample" not in entry["where"])) + 18
+    vref_low, _, vref_high = span("psrr", "psrr_vref_5mhz_db")
+    gain_low, _, gain_high = span("psrr", "vref_gain_5mhz_db")
+    add(f"At 5 MHz and the code nearest 5 MHz the rejection is {psrr_low} to {psrr_high} dB over the five "
+        f"corners ({values.run}; the row psrr_f0 asks for 30 dB). VOUT follows the VREF pin with a gain of "
+        f"{gain_low} to {gain_high} dB at 5 MHz, because the filter's nodes are all referred to VREF, so a VREF "
+        f"made from VDD/2 by a divider brings the rejection down to {vref_low} to {vref_high} dB. For the "
+        f"filter's own figure to lose no more than 1 dB, the host's VREF must carry VDD's ripple at 5 MHz at "
+        f"least {need} dB down, 18 dB below the best corner's rejection; the bench's divider with 100 Ohm and "
+        "10 nF takes it only 36 dB down (6 dB for the halving and 30 dB for the RC at 5 MHz).")
+    add("")
+    split = records["psrr_split"]
+    groups = []
+    for corner in CORNERS:
+        for group in split.column("group", corner=corner):
+            if group not in groups:
+                groups.append(group)
+    shares = []
+    for group in sorted(groups, key=lambda g: -abs(sum(split.column("share_5mhz_pct", corner="tt", group=g)))):
+        cells = []
+        for corner in CORNERS:
+            found = split.column("share_5mhz_pct", corner=corner, group=group)
+            cells.append(fmt(found[0], 2) if found else "none")
+        shares.append([group.replace("_", " ")] + cells)
+    add("Where the supply gets in: each path's share of VDD-to-VOUT at 5 MHz, from a run that drives each "
+        "block's VDD terminal apart (the projection of each path's phasor on the total's, so the shares "
+        "add up to 100%). Top is a conveyor's bias PMOS M9/M10 with P9's bypass MC9, mirror its Z-side "
+        "PMOS mirror, cancel the 40 fF from VDD to D4 that cancels both with the opposite sign. The bias "
+        "mirror's path cancels part of the conveyors' paths at every corner.")
+    add("")
+    add(table(["Path"] + list(CORNERS), shares))
+    add("")
+    add(source(split, WHOLE))
+    add("")
+    ramp_low, ramp_high = row_span("ramp_forward")
+    add("The rings of the conveyors' isolated p-wells sit on VQ, VDD through 200 kOhm and 5 pF (about 1 us), "
+        "which takes VDD's ripple at 5 MHz 30 dB down before it reaches the wells. VQ lags a fast VDD rise, "
+        "so VDD must rise from 0 V in 10 us or more: on a 10 us rise no p-well rises more than "
+        f"{ramp_low} to {ramp_high} mV above its ring over the five corners ({values.run}, row ramp_forward, "
+        "at most 300 mV), while a 4 us rise forward-biases a ring junction by 0.75 V at tt as the integrators "
+        "start (a run of `benches/ramp.sp` at rise=4u, recorded in the failure note on supply rejection).")
     add("")
 
     add("### Third harmonic against output level")
@@ -823,7 +873,8 @@ RATINGS = [
 CONDITIONS = [
     ["Supply VDD", "3.0 to 3.6 V, 3.3 V typical"],
     ["Temperature", "0 to 85 C, 27 C typical"],
-    ["VREF", "VDD/2"],
+    ["VREF", "VDD/2, with VDD's ripple at f0 18 dB below the supply rejection (see Supply rejection)"],
+    ["VDD rise from 0 V", "10 us or slower"],
     ["VREF source as benched", "100 Ohm, with 10 nF at the pin"],
     ["IREF", "10 uA"],
     ["Load on VOUT", "up to 2 pF"],
@@ -839,6 +890,8 @@ MORE = [
     ("Supply rejection at 1 MHz", "psrr", "psrr_1mhz_db", "dB"),
     ("Supply rejection at 5 MHz", "psrr", "psrr_5mhz_db", "dB"),
     ("Supply rejection at 10 MHz", "psrr", "psrr_10mhz_db", "dB"),
+    ("Supply rejection at 5 MHz, VREF from VDD/2 through 100 Ohm and 10 nF", "psrr", "psrr_vref_5mhz_db", "dB"),
+    ("Gain from the VREF pin to VOUT at 5 MHz", "psrr", "vref_gain_5mhz_db", "dB"),
     ("Power from VDD at code 1", "power_code", "power_1_mw", "mW"),
     ("Power from VDD at code 31", "power_code", "power_31_mw", "mW"),
     ("Current drawn from VREF at code 31", "power_code", "vref_31_ua", "uA"),

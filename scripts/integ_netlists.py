@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["cccii_p", "negres", "r0bank_bp", "rzero_bp"]
-LOADS = ["bmirror", "cccii_n", "cccii_p", "sfbuf", "pdswitch"]
+LOADS = ["bmirror", "cccii_n", "cccii_p", "sfbuf", "pdswitch", "ringq"]
 
 
 def leaf(path):
@@ -146,7 +146,33 @@ def chained(lines, ports):
     return result
 
 
-def extracted(magic, wells):
+def schematic_wells(build):
+    """(p-well, ring) of every isolbox in the schematic of integ, as nets of integ: each leaf's
+    isolbox terminals carried up through the instance's ports. A terminal on a net of the leaf's
+    own has no counterpart in the layout's extraction, so it stops the run."""
+    leaves = {}
+    for name in LEAVES:
+        lines = leaf(build / f"{name}.spice")
+        ports = lines[0].split()[2:]
+        boxes = [line.split()[1:3] for line in lines if re.match(r"^x\S*\s.*\sisolbox(\s|$)", line, re.I)]
+        leaves[name] = (ports, boxes)
+    wells = []
+    for line in (ROOT / "spice" / "integ.spice").read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if not words or not words[0].lower().startswith("x") or words[-1] not in leaves:
+            continue
+        ports, boxes = leaves[words[-1]]
+        nets = dict(zip(ports, words[1:-1]))
+        for terminals in boxes:
+            if any(terminal not in nets for terminal in terminals):
+                sys.exit(f"{words[-1]}: an isolbox terminal {terminals} is not a port of the cell")
+            wells.append(tuple(nets[terminal] for terminal in terminals))
+    if not wells:
+        sys.exit("the schematic of integ has no isolbox")
+    return sorted(wells)
+
+
+def extracted(magic, wells, build):
     # Magic gives each resistor body a node that only capacitors reach, which makes the
     # operating point singular. The rppd model holds that capacitance already, so capacitors
     # on such nodes are dropped.
@@ -156,16 +182,23 @@ def extracted(magic, wells):
     kept = [line for line in lines if not (line.startswith("C") and floating & set(line.split()[1:3]))]
     found = re.search(r"^\.subckt integ (.*)$", "\n".join(lines), re.MULTILINE)
     text = "\n".join(chained(merged(kept), found.group(1).split() if found else []))
-    # one isolbox a drawn well, nodes in the schematic's order: isosub, nwell, substrate
+    # one isolbox a drawn well, nodes in the schematic's order: isosub, nwell, substrate. The
+    # p-well and ring nets are those that Magic's extraction gives each well (layout/extract.tcl),
+    # and they must be the schematic's isolbox terminals, well for well.
     rows = [line.split() for line in wells.read_text().splitlines() if line.strip()]
-    if not rows:
-        sys.exit(f"{wells}: no isolated wells")
+    if not rows or any(len(row) != 4 for row in rows):
+        sys.exit(f"{wells}: no isolated wells, or a line that is not: p-well net, ring net, width, length")
+    drawn = sorted((well, ring) for well, ring, _, _ in rows)
+    expected = schematic_wells(build)
+    if drawn != expected:
+        sys.exit(f"{wells}: the drawn isolated wells (p-well, ring) {drawn} differ from the "
+                 f"schematic's isolbox terminals {expected}")
     nets = set(text.split())
-    missing = [net for net, _, _ in rows if net not in nets]
+    missing = sorted({net for row in rows for net in row[:2] if net not in nets})
     if missing:
         sys.exit(f"{magic}: no net {', '.join(missing)} for an isolated well")
-    boxes = [f"XDW{index} {net} VDD VSS isolbox w={width}u l={length}u"
-             for index, (net, width, length) in enumerate(rows, 1)]
+    boxes = [f"XDW{index} {well} {ring} VSS isolbox w={width}u l={length}u"
+             for index, (well, ring, width, length) in enumerate(rows, 1)]
     head, ends, tail = text.rpartition("\n.ends")
     if not ends:
         sys.exit(f"{magic}: no .ends")
@@ -184,7 +217,8 @@ def main():
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--magic", help="Magic's netlist (extracted)")
-    parser.add_argument("--wells", help="drawn wells: net, width and length in um (extracted)")
+    parser.add_argument("--wells", help="drawn wells as extracted: p-well net, ring net, width and "
+                        "length in um (extracted)")
     options = parser.parse_args()
     build = Path(options.build)
     if options.kind == "schematic":
@@ -194,7 +228,7 @@ def main():
     elif options.kind == "loads":
         text = "\n".join(line for name in LOADS for line in leaf(build / f"{name}.spice")) + "\n"
     else:
-        text = extracted(Path(options.magic), Path(options.wells))
+        text = extracted(Path(options.magic), Path(options.wells), build)
     Path(options.output).write_text(text)
 
 

@@ -10,12 +10,15 @@ xzero VDD VSS CODE4 CODE3 CODE2 CODE1 CODE0 PD PDB czdet
 xhbp BP VREF PD PDB VDD VSS pdswitch
 xhlp LP VREF PD PDB VDD VSS pdswitch
 
+* quiet supply of the isolated wells' rings: VDD through 200 kOhm and 5 pF
+xrq VDD VSS VQ ringq
+
 * integrators
-xbp VDD VSS VIN BP VREF ISS1 ISS4 CODE4 CODE3 CODE2 CODE1 CODE0 integ
-xlp VDD VSS BP LP BP VREF ISS3 ISS5 CODE4 CODE3 CODE2 CODE1 CODE0 integn
+xbp VDD VSS VIN BP VREF ISS1 ISS4 CODE4 CODE3 CODE2 CODE1 CODE0 VQ integ
+xlp VDD VSS BP LP BP VREF ISS3 ISS5 CODE4 CODE3 CODE2 CODE1 CODE0 VQ integn
 
 * P3 closes the loop from LP back onto BP
-xp3 VDD VSS LP VREF BP ISS2 cccii_p
+xp3 VDD VSS LP VREF BP ISS2 VQ cccii_p
 
 * output buffer
 xbuf VDD VSS BP VOUT IB PD PDB sfbuf

@@ -1,12 +1,12 @@
 * Compensated CCCII+ integrator, the BP node of the filter
 
-.subckt integ VDD VSS IN OUT VREF ISS ISSN CODE4 CODE3 CODE2 CODE1 CODE0
+.subckt integ VDD VSS IN OUT VREF ISS ISSN CODE4 CODE3 CODE2 CODE1 CODE0 VQ
 
 * P1: Y on IN, X on VREF, Z drives the node
-xp1 VDD VSS IN VREF OUT ISS cccii_p
+xp1 VDD VSS IN VREF OUT ISS VQ cccii_p
 
 * negative resistance across the node, R0 bank at its X
-xneg VDD VSS OUT NX ISSN negres
+xneg VDD VSS OUT NX ISSN VQ negres
 xbank NX VREF VSS CODE4 CODE3 CODE2 CODE1 CODE0 r0bank_bp
 
 * 62.8 um square MIM, about 5.9 pF, top plate on the node; code 31 at 7.8 MHz at ss_hot

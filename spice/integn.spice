@@ -1,12 +1,12 @@
 * Compensated CCCII- integrator, the LP node of the filter
 
-.subckt integn VDD VSS IN OUT OUTB VREF ISS ISSN CODE4 CODE3 CODE2 CODE1 CODE0
+.subckt integn VDD VSS IN OUT OUTB VREF ISS ISSN CODE4 CODE3 CODE2 CODE1 CODE0 VQ
 
 * N: Y on IN, X on VREF, ZA drives the node, ZB (half) goes back to BP
-xn VDD VSS IN VREF OUT OUTB ISS cccii_n
+xn VDD VSS IN VREF OUT OUTB ISS VQ cccii_n
 
 * negative resistance across the node, its own R0 bank
-xneg VDD VSS OUT NX ISSN negres
+xneg VDD VSS OUT NX ISSN VQ negres
 xbank NX VREF VSS CODE4 CODE3 CODE2 CODE1 CODE0 r0bank_lp
 
 * MIM as in integ; N has two mirror poles in cascade, so its zero is the larger

@@ -50,9 +50,9 @@ def test_missing_record(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("5e6,6,-17,17", "5e6,6,minus,17"), "supply_gain_db"),
-    (lambda text: text.replace("5e6,6,-17,17", "5e6,6,-17"), "3 fields, expected 4"),
+    (lambda text: text.replace("5e6,6,-17,17", "5e6,6,-17"), "4 fields, expected 5"),
     (lambda text: text.replace("5e6,6,-17,17", "5e6,6,nan,17"), "not finite"),
-    (lambda text: text.replace("psrr_db\n", "rejection_db\n"), "columns are"),
+    (lambda text: text.replace("psrr_vref_half_db\n", "rejection_db\n"), "columns are"),
     (lambda text: text.split("\n", 1)[1], "first line must be a comment"),
     (lambda text: text.replace(" on commit 1234abc", ""), "names no commit"),
     (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "no data rows"),

@@ -8,11 +8,11 @@ import integ_netlists
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "integ_netlists.py"
-PORTS = "VDD VSS IN OUT VREF ISS ISSN CODE4 CODE3 CODE2 CODE1 CODE0"
+PORTS = "VDD VSS IN OUT VREF ISS ISSN CODE4 CODE3 CODE2 CODE1 CODE0 VQ"
 
 MAGIC = """* NGSPICE file created from integ.ext - technology: ihp-sg13g2
 
-.subckt integ VDD VSS IN OUT VREF ISS ISSN CODE4 CODE0 CODE1 CODE2 CODE3
+.subckt integ VDD VSS IN OUT VREF ISS ISSN CODE4 CODE0 CODE1 CODE2 CODE3 VQ
 X0 a_1# a_2# VSS rppd l=34.67u w=0.5u
 X1 OUT NX IN IN sg13_hv_nmos ad=0.6p pd=3.8u as=0.6p ps=3.8u w=3.5u l=1u
 C1 a_9# VSS 2.88f $ **FLOATING
@@ -32,42 +32,81 @@ XC1 Y VSS cparasitic C=15f
 """
 
 
+# Leaves of integ as xschem writes them, with the isolated wells of the two conveyors; the
+# instances that carry them up are those of spice/integ.spice.
+LEAVES = {
+    "cccii_p": "**.subckt cccii_p VDD VSS Y X Z ISS VQ\nXDW1 Y VQ VSS isolbox l=6u w=10u\n"
+               "XDW2 X VQ VSS isolbox l=6u w=10u\n**.ends\n.end\n",
+    "negres": "**.subckt negres VDD VSS N X ISS VQ\nXDW1 N VQ VSS isolbox l=6u w=10u\n"
+              "XDW2 X VQ VSS isolbox l=6u w=10u\n**.ends\n.end\n",
+    "r0bank_bp": "**.subckt r0bank_bp A REF VSS CODE4 CODE3 CODE2 CODE1 CODE0\n**.ends\n.end\n",
+    "rzero_bp": "**.subckt rzero_bp VSS RS REF ISS\n**.ends\n.end\n",
+}
+WELLS = "OUT VQ 10.63 9.01\nNX VQ 10.63 9.01\nIN VQ 10.63 9.01\nVREF VQ 10.63 9.01\n"
+
+
 def run(*arguments):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
 
 
-def extract(tmp_path, wells):
+def extract(tmp_path, wells, leaves=LEAVES):
+    build = tmp_path / "build"
+    build.mkdir(exist_ok=True)
+    for name, text in leaves.items():
+        (build / f"{name}.spice").write_text(text)
     (tmp_path / "magic.spice").write_text(MAGIC)
     (tmp_path / "wells.txt").write_text(wells)
     out = tmp_path / "extracted.spice"
-    result = run("extracted", "--magic", tmp_path / "magic.spice", "--wells", tmp_path / "wells.txt", "-o", out)
+    result = run("extracted", "--magic", tmp_path / "magic.spice", "--wells", tmp_path / "wells.txt",
+                 "--build", build, "-o", out)
     return result, out
 
 
 def test_extracted_adds_wells_and_keeps_the_schematic_port_order(tmp_path):
-    result, out = extract(tmp_path, "OUT 10.63 9.01\nNX 10.63 9.01\n")
+    result, out = extract(tmp_path, WELLS)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert f".subckt integ {PORTS}\n" in text
     lines = text.splitlines()
     boxes = [line for line in lines if "isolbox" in line]
-    assert boxes == ["XDW1 OUT VDD VSS isolbox w=10.63u l=9.01u", "XDW2 NX VDD VSS isolbox w=10.63u l=9.01u"]
+    assert boxes == [f"XDW{index} {net} VQ VSS isolbox w=10.63u l=9.01u"
+                     for index, net in enumerate(["OUT", "NX", "IN", "VREF"], 1)]
     assert lines.index(boxes[-1]) + 1 == lines.index(".ends")
 
 
 def test_extracted_drops_capacitors_of_floating_resistor_bodies(tmp_path):
-    result, out = extract(tmp_path, "OUT 10.63 9.01\n")
+    result, out = extract(tmp_path, WELLS)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "a_9#" not in text
     assert "C3 NX VSS 4.5f" in text
 
 
-@pytest.mark.parametrize("wells", ["", "NOWHERE 10 9\n"])
+@pytest.mark.parametrize("wells", ["", "NOWHERE 10 9\n", "OUT VQ 10.63\n"])
 def test_extracted_fails_without_a_net_for_each_well(tmp_path, wells):
     result, out = extract(tmp_path, wells)
     assert result.returncode != 0
     assert not out.exists()
+
+
+@pytest.mark.parametrize("wells", [
+    WELLS.replace("IN VQ", "IN VDD"),          # a ring left on VDD
+    WELLS.replace("NX VQ", "VSS VQ"),          # a p-well on the wrong net
+    "OUT VQ 10.63 9.01\nNX VQ 10.63 9.01\nIN VQ 10.63 9.01\n",   # a well missing
+    WELLS + "OUT VQ 10.63 9.01\n",             # a well too many
+])
+def test_extracted_fails_on_wells_other_than_the_schematics(tmp_path, wells):
+    result, out = extract(tmp_path, wells)
+    assert result.returncode != 0
+    assert "differ from the schematic's isolbox terminals" in result.stderr
+    assert not out.exists()
+
+
+def test_an_isolbox_on_a_net_of_the_leaf_stops_the_run(tmp_path):
+    leaves = dict(LEAVES, negres=LEAVES["negres"].replace("XDW1 N VQ", "XDW1 N RING"))
+    result, out = extract(tmp_path, WELLS, leaves)
+    assert result.returncode != 0
+    assert "is not a port of the cell" in result.stderr
 
 
 def test_leaf_makes_the_subcircuit_live(tmp_path):
