@@ -64,7 +64,7 @@ while index < 31
 
   * One operating point a code: a decade sweep from f0/1e7 ends exactly on f0, and its
   * first point stands in for DC.
-  let f0 = 5.0e6 * sqrt((thiscode + 0.8) / 8.8)
+  let f0 = 5.0e6 * sqrt((thiscode + 0.75) / 8.75)
   let fa = f0 / 1e7
   ac dec 1 $&fa $&f0
   let last = length(frequency) - 1

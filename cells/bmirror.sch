@@ -42,8 +42,8 @@ T {bit 1 enables MLH} 2040 -105 0 0 0.25 0.25 {}
 T {bit 2 enables MLH} 2320 -105 0 0 0.25 0.25 {}
 T {bit 3 enables MLH} 2600 -105 0 0 0.25 0.25 {}
 T {bit 4 enables MLH} 2880 -105 0 0 0.25 0.25 {}
-T {0.3 of a unit finger,
-0.3 uA more from
+T {0.25 of a unit finger,
+0.25 uA more from
 code 2 up,
 stacked as MR} 3180 205 0 0 0.25 0.25 {}
 T {bit 1 enables MLT} 3160 -105 0 0 0.25 0.25 {}
@@ -80,13 +80,13 @@ and its negres} 4720 205 0 0 0.25 0.25 {}
 T {fixed 10 uA I_B
 for sfbuf,
 stacked as MR} 3540 205 0 0 0.25 0.25 {}
-T {IREF (10 uA) sets the unit leg at 1 uA. The code legs sum into the PMOS diode MPD, so I_SS = (code + 0.8) x 1 uA
+T {IREF (10 uA) sets the unit leg at 1 uA. The code legs sum into the PMOS diode MPD, so I_SS = (code + 0.75) x 1 uA
 for codes 2 to 31 and 1.5 uA at code 1, copied five times. The legs are 8 um x 16 um unit fingers at about 0.25 V of
 overdrive, so their mismatch stays near 0.5% at code 1.
 Each 16 um channel is two 8 um devices in series on one gate (MRA over MRB, ML0A over ML0B and so on), because
 the kit's sg13_hv devices are at most 10 um long. MR and MIB are split the same way, so every leg is the diode's stack.
 The offset legs straighten the code map, because moderate inversion alone leaves code 2 about 10% under 2.5 MHz.
-MLH is on for every code but 0 (its five parallel switches make the OR), and MLT adds 0.3 unit from code 2 up.
+MLH is on for every code but 0 (its five parallel switches make the OR), and MLT adds 0.25 unit from code 2 up.
 Code 1 keeps the smaller offset, so the bottom of the range stays under 2.5 MHz at the fast cold corner with mismatch.
 At code 0 every code leg is open, so MPD and its copies carry no current. MIS opens I_B too (PDB from the code-zero
 detect), and only MR keeps the host's IREF.} 40 360 0 0 0.3 0.3 {}
@@ -392,8 +392,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -160 0 0 {name=MH1 w=1u l=0.45u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -160 0 0 {name=MH2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2560 -160 0 0 {name=MH3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2840 -160 0 0 {name=MH4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 60 0 0 {name=MLTA w=2.4u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 160 0 0 {name=MLTB w=2.4u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 60 0 0 {name=MLTA w=2.0u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 160 0 0 {name=MLTB w=2.0u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 -160 0 0 {name=MT1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -160 0 0 {name=MT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3680 -160 0 0 {name=MT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

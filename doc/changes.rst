@@ -26,7 +26,7 @@ Bias
   negative-resistance conveyors.
 - Offset legs shape the code map. Moderate inversion makes the centre frequency rise
   faster than sqrt(code) at the low end. A half unit is added for every code but 0, and
-  0.3 unit more from code 2 up, so I_SS is 1.5 uA at code 1 and (code + 0.8) uA above.
+  0.25 unit more from code 2 up, so I_SS is 1.5 uA at code 1 and (code + 0.75) uA above.
   This brings codes 2, 8 and 18 to 2.5, 5 and 7.5 MHz at typical while code 1 stays under
   2.5 MHz at the fast cold corner.
 - The code legs are 8 um x 16 um unit fingers and the conveyors' bias mirrors use L = 4 um,
@@ -66,8 +66,8 @@ Filter
 - The original is a single integrator. Abalune is a two-integrator loop with a CCCII-
   (cross-coupled mirrors, outputs ZA = -i_x and ZB = -i_x/2) that sets Q = 2, and a PMOS
   source follower that drives the 2 pF output.
-- C is a MIM capacitor of about 5.9 pF (62.8 um square) on each node, chosen so that code 31
-  still reaches 7.8 MHz at the slow hot corner, with code 8 near 5.0 MHz at typical. Its top
+- C is a MIM capacitor of about 6.0 pF (63.1 um square) on each node, chosen so that code 31
+  still reaches 7.78 MHz at the slow hot corner, with code 8 near 5.0 MHz at typical. Its top
   plate is on the integrating node.
 
 Power-down
@@ -79,6 +79,18 @@ Power-down
   VOUT at VSS, and two transmission gates (``pdswitch``) hold BP and LP at VREF. The code legs
   already stop I_SS and the DC sinks at code 0. The reference diode keeps carrying the IREF
   that the host forces in.
+
+Supply rejection
+----------------
+
+- The original runs from split supplies with ideal bias and says nothing of supply rejection.
+  Here each conveyor's bias PMOS M9/M10 are 54 um (half the first choice) and P9 has a 7 pF
+  gate capacitor to VDD (MC9), so P9 follows VDD at f0 and M10 puts less supply current into
+  G1. A 40 fF MIM from VDD to D4 (CC4) cancels most of what is left of M10's path and the Z
+  mirror's, through the NMOS half of the Z mirror.
+- The rings of the isolated p-wells sit on VQ, VDD through 200 kOhm and 5 pF (``ringq``), not
+  on VDD. VDD must then rise in 10 us or more.
+- sfbuf's I_B gate has a 10 pF gate capacitor to VDD (MCB).
 
 Device range
 ------------

@@ -299,7 +299,7 @@ Review of the drawn-core release and of the next plan
 The release with the drawn integ core, the model and the data sheet was reviewed by running
 it from fresh clones and at corners, samples and transients that CI does not use (E1 to E8),
 and the plan that follows it by hand calculation (F1 to F5). E6, F3 and F5 (supply
-rejection) are left to the work that follows. Status is that of the signoff run named in
+rejection) were taken up in the release after it. Status is that of the signoff run named in
 ``README.md`` unless a row says otherwise.
 
 .. list-table::
@@ -351,8 +351,14 @@ rejection) are left to the work that follows. Status is that of the signoff run 
    * - E6
      - Supply rejection of 17 dB at f0.
      - weak figure
-     - Open, for the work that follows.
-     - None yet; ``psrr_f0`` stands in ``signoff/pending``.
+     - Path by path from a split-supply run (``runs/supply_split.toml``): M9/M10 halved to
+       54 um and P9 bypassed to VDD by a 7 pF gate capacitor (MC9); the isolated wells' rings
+       on VQ, VDD through 200 kOhm and 5 pF (``ringq``); sfbuf's I_B bypassed by 10 pF (MCB);
+       a 40 fF MIM from VDD to D4 (CC4) that cancels what M10 and the Z mirror inject. The
+       drawn core keeps P9's riser away from OUT's. No stack loses headroom. The attempts
+       that failed are in ``doc/failures/supply-rejection.md``.
+     - Project row ``psrr_f0`` (at least 30 dB at five corners, drawn core); the split record
+       ``doc/supply_split.md`` and the data sheet's table of paths. Met.
    * - E7
      - Code 0 left 124 uA flowing at tt, while the data sheet said it turned the filter off.
      - false claim
@@ -381,8 +387,12 @@ rejection) are left to the work that follows. Status is that of the signoff run 
    * - F3
      - The isolated wells' ring and p-well nets are typed, not read from the layout.
      - risk
-     - Open, with the supply-rejection work.
-     - None yet.
+     - ``layout/extract.tcl`` asks Magic for the net of each p-well and of its n-well ring at
+       probe points that ``layout/integ.tcl`` writes, and ``scripts/integ_netlists.py`` stops
+       when those pairs differ from the schematic's isolbox terminals carried up to integ.
+       VQ is a labelled port of integ.
+     - ``make drawn`` in ``make test``; fault ``ring_on_vdd`` (P1's rings drawn onto the VDD
+       rail, which netgen passes) in ``signoff/integ.toml``. Met.
    * - F4
      - The assembled top has no judge.
      - risk
@@ -391,8 +401,13 @@ rejection) are left to the work that follows. Status is that of the signoff run 
    * - F5
      - 30 dB of supply rejection leaves no room, and wells on a quiet node risk latch-up.
      - risk
-     - Open, with the supply-rejection work.
-     - None yet.
+     - Every path's residual share at each corner is in the split record; bmirror's path still
+       cancels part of the conveyors' at every corner, and CC4 cancels part of the rest. Only
+       the rings (n-type, around the loop NMOS p-wells) left VDD; no PMOS well or source sits
+       on a filtered node. VQ lags a fast rise, so the data sheet asks for a VDD rise of 10 us
+       or slower: at 4 us a ring junction conducts by 0.75 V.
+     - Project row ``ramp_forward`` (``benches/ramp.sp``, a 10 us rise, at most 300 mV at five
+       corners); ``doc/supply_split.md``. Met.
 
 Also noted at that review and checked here: the off-current transient runs 100 us after the
 step to code 0 and measures over its last 10 us, and a code step skewed by 5 ns through

@@ -17,7 +17,7 @@ set r_strips 64                                          ;# unit strips in bit 0
 set mt_w 152;      set mt_l 0.45;    set mt_ng 16        ;# rzero MT, an even finger count
 set md_w 10.5;     set md_l 2;       set md_ng 2         ;# rzero MD
 set mb_w 9.5;      set mb_l 4                            ;# rzero MB
-set cap_side 62.8
+set cap_side 63.1
 set cc4_side 5.15                                        ;# CC4, 40 fF from D4 to VDD
 
 # Matched pairs are split into pair units (two fingers round a shared drain), so that A and B

@@ -67,6 +67,7 @@ def head(header, netlist, title):
 # Y, X and Z sit on VREF through 0 V sources, so each current is read where it flows.
 
 BLOCKS = """
+* The rings of the isolated wells (VQ) sit on VDD, which carries no AC in these runs.
 .param iss=8u ay=0 az=0 aza=0 azb=0
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/2}
@@ -76,7 +77,7 @@ vyp yp vref dc 0 ac {ay}
 vxp xp vref 0
 vzp zp vref dc 0 ac {az}
 ip vdd issp {iss}
-xp vdd 0 yp xp zp issp cccii_p
+xp vdd 0 yp xp zp issp vdd cccii_p
 
 * N: cccii_n
 vyn yn vref dc 0 ac {ay}
@@ -84,23 +85,23 @@ vxn xn vref 0
 vzan zan vref dc 0 ac {aza}
 vzbn zbn vref dc 0 ac {azb}
 in vdd issn {iss}
-xn vdd 0 yn xn zan zbn issn cccii_n
+xn vdd 0 yn xn zan zbn issn vdd cccii_n
 
 * negres, X on VREF and X open
 vng ng vref dc 0 ac {ay}
 vxg xg vref 0
 ig vdd issg {iss}
-xg vdd 0 ng xg issg negres
+xg vdd 0 ng xg issg vdd negres
 vno no vref dc 0 ac {ay}
 rxo xo vref 1g
 io vdd isso {iss}
-xo vdd 0 no xo isso negres
+xo vdd 0 no xo isso vdd negres
 
 * rzero cells on the ISS diode of a conveyor, as in integ and integn
 vrb rsb vref dc 0 ac {ay}
 vrl rsl vref dc 0 ac {ay}
 ir vdd issr {iss}
-xr vdd 0 vref vref vref issr cccii_p
+xr vdd 0 vref vref vref issr vdd cccii_p
 xrb 0 rsb vref issr rzero_bp
 xrl 0 rsl vref issr rzero_lp
 
@@ -109,7 +110,7 @@ vyi yi vref dc 0 ac {ay}
 vzi zi vref dc 0 ac {az}
 ii vdd issi {iss}
 iin vdd issni {iss}
-xi vdd 0 yi zi vref issi issni vdd vdd vdd vdd vdd integ
+xi vdd 0 yi zi vref issi issni vdd vdd vdd vdd vdd vdd integ
 
 * sfbuf input, at its fixed I_B and 2 pF
 vbi bi vref dc 0 ac {ay}
@@ -310,11 +311,11 @@ vs2 iss2 d2 0
 vs3 iss3 d3 0
 vs4 iss4 d4 0
 vs5 iss5 d5 0
-xl1 vdd 0 vref vref vref d1 cccii_p
-xl2 vdd 0 vref vref vref d2 cccii_p
-xl3 vdd 0 vref vref vref vref d3 cccii_n
-xl4 vdd 0 vref vref d4 negres
-xl5 vdd 0 vref vref d5 negres
+xl1 vdd 0 vref vref vref d1 vdd cccii_p
+xl2 vdd 0 vref vref vref d2 vdd cccii_p
+xl3 vdd 0 vref vref vref vref d3 vdd cccii_n
+xl4 vdd 0 vref vref d4 vdd negres
+xl5 vdd 0 vref vref d5 vdd negres
 xbf vdd 0 vref bo ib 0 vdd sfbuf
 cbo bo 0 2p
 vsi snkin vref 0
@@ -363,7 +364,7 @@ xwi vin 0 cparasitic c=30f
 np1 vin vref bp vref p1_conveyor iss={iss1}
 ngb bp nxb bp vref g_conveyor iss={iss4}
 xbankb nxb vref 0 code4 code3 code2 code1 code0 r0bank_bp
-xcb bp rsb cap_cmim w=62.8u l=62.8u
+xcb bp rsb cap_cmim w=63.1u l=63.1u
 rsb rsb vref {rs_bp}
 np3 lp vref bp vref p_conveyor iss={iss2}
 cbuf bp 0 {buf_c}
@@ -376,7 +377,7 @@ xwrb rsb 0 cparasitic c=10f
 nn bp vref lp bp vref n_conveyor iss={iss3}
 ngl lp nxl lp vref g_conveyor iss={iss5}
 xbankl nxl vref 0 code4 code3 code2 code1 code0 r0bank_lp
-xcl lp rsl cap_cmim w=62.8u l=62.8u
+xcl lp rsl cap_cmim w=63.1u l=63.1u
 rsl rsl vref {rs_lp}
 xwl lp 0 cparasitic c=40f
 xwol lp 0 cparasitic c=40f

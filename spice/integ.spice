@@ -9,8 +9,8 @@ xp1 VDD VSS IN VREF OUT ISS VQ cccii_p
 xneg VDD VSS OUT NX ISSN VQ negres
 xbank NX VREF VSS CODE4 CODE3 CODE2 CODE1 CODE0 r0bank_bp
 
-* 62.8 um square MIM, about 5.9 pF, top plate on the node; code 31 at 7.8 MHz at ss_hot
-xc OUT RS cap_cmim w=62.8u l=62.8u
+* 63.1 um square MIM, about 6.0 pF, top plate on the node; code 31 at 7.78 MHz at ss_hot
+xc OUT RS cap_cmim w=63.1u l=63.1u
 
 * triode zero under the MIM, tracking Rx over codes
 xrz VSS RS VREF ISS rzero_bp

@@ -10,7 +10,7 @@ xneg VDD VSS OUT NX ISSN VQ negres
 xbank NX VREF VSS CODE4 CODE3 CODE2 CODE1 CODE0 r0bank_lp
 
 * MIM as in integ; N has two mirror poles in cascade, so its zero is the larger
-xc OUT RS cap_cmim w=62.8u l=62.8u
+xc OUT RS cap_cmim w=63.1u l=63.1u
 xrz VSS RS VREF ISS rzero_lp
 
 * estimated wire loads

@@ -18,7 +18,7 @@ original.
 
 ```
             +------------------ bmirror ------------------+
- IREF ----->| 10 uA -> (code + 0.8) x 1 uA, five I_SS copies |--> I_B, DC sinks
+ IREF ----->| 10 uA -> (code + 0.75) x 1 uA, five I_SS copies |--> I_B, DC sinks
  CODE4..0 ->|                                              |
             +----------------------------------------------+
                  | I_SS             | I_SS            | I_SS

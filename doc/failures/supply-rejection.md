@@ -52,6 +52,20 @@ p-well is forward-biased by 0.75 V; at 10 us the most is 3.1 mV, and at 20 us 1.
 sheet asks for a rise of 10 us or slower, and the row `ramp_forward` checks it at five corners.
 No PMOS well or source moved off VDD.
 
+## The code map moved
+The first `.ci/run` of these fixes (commit ed692b4) missed typ_f2_mc (2.669 MHz at tt, sample
+16) and typ_f18_mc (7.948 MHz, same sample): the fixes raised every centre frequency by about
+0.8% (f2 2.514 to 2.532 MHz, f18 7.711 to 7.773 MHz, f31 at ss_hot 7.796 to 7.853 MHz), about
+two thirds of it from the halved M9/M10 (a copy with 108 um read f18 7.730 MHz) and the rest
+from the other changes, while the new devices redraw CI's samples. The sigma did not change
+(f2 57 kHz either way). Both MIMs went back from 62.8 to 63.1 um square (0.95% more C) and the
+offset leg MLT from 0.3 to 0.25 unit (2.4 to 2.0 um), which lowers code 2 the most: at tt f2
+2.480 MHz (20 samples 2.402 to 2.616), f18 7.692 MHz (7.572 to 7.865), and f31 at ss_hot
+7.776 MHz, still over the 7.75 MHz that E5 asks for. The room left on f18 (7.865 against
+7.875 MHz) is thin; centring the map is the code-map yield work that follows. The same run
+found the model bench's block netlists still without the VQ port (its decks call the cells by
+position); they now give VQ the VDD, which carries no AC there.
+
 ## A fault in the split itself
 The first split of the extracted core read a flat 13 dB at code 3: the script renamed every
 word with a dot, so Magic's capacitor values (1.39f) became 1__39f, read as 1 F. It now renames
