@@ -58,7 +58,8 @@ let lp_end = 1e30
 let ref_end = 1e30
 
 save vdd vref vin xdut.bp xdut.lp vrefpin#branch vdd#branch
-tran 10n 60u uic
+* A 50 ns ceiling on the step, because without it the step collapses at tt as VDD passes 2 V.
+tran 10n 60u 0 50n uic
 write start_vref.raw v(vdd) v(vref) v(vin) v(xdut.bp) v(xdut.lp) i(vrefpin) i(vdd)
 
 * PIN CURRENTS
