@@ -816,7 +816,7 @@ def document(records, figures, rows, corners):
     add("")
     add("![integ layout](integ_layout.png)")
     add("")
-    add("integ (P1, negres, the BP R0 bank, rzero_bp and the 6 pF MIM) is 356.5 um x 64.5 um. The picture "
+    add("integ (P1, negres, the BP R0 bank, rzero_bp, the 6.0 pF MIM and the supply bypasses) is 426.6 um x 75.5 um (from the GDS of commit c4855d9). The picture "
         "is drawn from the GDS of `layout/integ.tcl` by `make picture`.")
     add("")
 

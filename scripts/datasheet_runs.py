@@ -101,7 +101,7 @@ def run_folders(out, bench, corners):
 
 def figures(folder):
     values = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.exists():
             continue

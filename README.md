@@ -47,12 +47,12 @@ from the 1:2 ratio of ZB to ZA, and the centre gain is 2. Rx falls as I_SS rises
 
 ## Results
 
-From the whole `.ci/run` in a fresh clone of commit f635b02, with an empty HOME and a bare
-Python first on PATH. `signoff/abalune.toml` ended SIGNOFF PASS and `signoff/integ.toml`
-SIGNOFF OPEN, with only its lvs item (pending under 'tool:') open. integ, the drawn
-core, is simulated from its extracted netlist in every bench, so the integ rows stand on the
-extracted core and the whole-filter rows on the filter with the drawn core inside. The other
-cells are schematics with estimated wire loads. signoff writes "met on the schematic" for
+From the whole `.ci/run` in a fresh clone of commit c4855d9 beside the shared lock, with an
+empty HOME and a bare Python first on PATH. `signoff/abalune.toml` ended SIGNOFF PASS and
+`signoff/integ.toml` SIGNOFF OPEN, with only its lvs item (pending under 'tool:') open. integ,
+the drawn core, is simulated from its extracted netlist in every bench, so the integ rows stand
+on the extracted core and the whole-filter rows on the filter with the drawn core inside. The
+other cells are schematics with estimated wire loads. signoff writes "met on the schematic" for
 every row of a configuration of kind models; its notes list the cells that it simulated from
 their schematics, and integ is not among them. The model rows compare the Verilog-A model
 with the transistor filter. The data sheet, [`doc/datasheet.md`](doc/datasheet.md), gives
@@ -60,55 +60,86 @@ every row as min, typ and max with its curves.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| tuning_low, f at code 1 | at most 2.5 MHz | 2.144 MHz | ff_cold |
-| tuning_high, f at code 31 | at least 7.5 MHz | 7.796 MHz | ss_hot |
-| integ_phase, codes 2, 8, 18 (extracted core) | at most 2 deg | 0.922 deg | ff_cold, code 2 |
+| tuning_low, f at code 1 | at most 2.5 MHz | 2.142 MHz | ff_cold |
+| tuning_high, f at code 31 | at least 7.5 MHz | 7.776 MHz | ss_hot |
+| integ_phase, codes 2, 8, 18 (extracted core) | at most 2 deg | 1.023 deg | ff_cold, code 2 |
 | integ_g0, codes 2, 8, 18 (extracted core) | at least 30 dB | 35.3 dB | ss_cold, code 18 |
-| znode, 20 samples | at least 1.2 | 1.341 | ff_hot, sample 4 |
-| q, code nearest 5 MHz | 1.6 to 2.4 | 2.121 | ff_hot |
-| hd3, 200 mVpp out | at most -40 dBc | -51.2 dBc | ff_cold |
-| power, code 8 | at most 5 mW | 1.289 mW | tt |
-| typ_fc, code 8 | 4.75 to 5.25 MHz | 5.035 MHz | tt |
-| main_fc | at most 5% | 2.44% | ss_cold |
-| main_gain, burst | 3 to 9 dB | 5.30 dB | ss_cold |
-| stable, ring-down | at least 40 dB | 90.0 dB | ss_hot |
-| startup | at most 200 mV | 13.8 mV | ss_cold |
-| model_f0, model against transistors at codes 2, 8, 18 | at most 5% | 0.62% | ff_cold |
-| znode_reflect (project row), 20 samples | at most 5% | 0.73% | ff_hot, sample 4 |
-| typ_f2 (project row) | 2.375 to 2.625 MHz | 2.514 MHz | tt |
-| typ_f18 (project row) | 7.125 to 7.875 MHz | 7.711 MHz | tt |
-| typ_f2_mc (project row), 20 samples | 2.375 to 2.625 MHz | 2.397 MHz | tt, sample 18 |
-| typ_f8_mc (project row), 20 samples | 4.75 to 5.25 MHz | 4.871 MHz | tt, sample 18 |
-| typ_f18_mc (project row), 20 samples | 7.125 to 7.875 MHz | 7.796 MHz | tt, sample 16 |
-| tuning_low_mc (project row), 20 samples | at most 2.5 MHz | 2.206 MHz | ff_cold, sample 1 |
-| tuning_high_mc (project row), 20 samples | at least 7.5 MHz | 7.680 MHz | ss_hot, sample 14 |
-| model_step (project row), least rise from one code to the next | at least 0.5% | 1.38% | ff_cold |
-| off_current (project row), VDD current at code 0 | at most 1 uA | 0.138 uA | ff_hot |
-| wakeup (project row), code 0 to the code nearest 5 MHz | at most 2 us | 1.32 us | tt |
-| skew_step (project row), code step skewed through 00000 | at most 0.5 dB | -0.084 dB | ss_cold |
+| znode, 20 samples | at least 1.2 | 1.324 | ff_hot, sample 13 |
+| q, code nearest 5 MHz | 1.6 to 2.4 | 2.114 | ff_hot |
+| hd3, 200 mVpp out | at most -40 dBc | -51.5 dBc | ff_cold |
+| power, code 8 | at most 5 mW | 1.284 mW | tt |
+| typ_fc, code 8 | 4.75 to 5.25 MHz | 5.012 MHz | tt |
+| main_fc | at most 5% | 2.54% | ss_cold |
+| main_gain, burst | 3 to 9 dB | 5.28 dB | ss_cold |
+| stable, ring-down | at least 40 dB | 89.6 dB | ss_cold |
+| startup | at most 200 mV | 14.4 mV | ss_hot |
+| model_f0, model against transistors at codes 2, 8, 18 | at most 5% | 0.61% | ff_cold |
+| znode_reflect (project row), 20 samples | at most 5% | 0.81% | ff_hot, sample 10 |
+| typ_f2 (project row) | 2.375 to 2.625 MHz | 2.480 MHz | tt |
+| typ_f18 (project row) | 7.125 to 7.875 MHz | 7.692 MHz | tt |
+| typ_f2_mc (project row), 20 samples | 2.375 to 2.625 MHz | 2.616 MHz | tt, sample 16 |
+| typ_f8_mc (project row), 20 samples | 4.75 to 5.25 MHz | 5.153 MHz | tt, sample 16 |
+| typ_f18_mc (project row), 20 samples | 7.125 to 7.875 MHz | 7.865 MHz | tt, sample 16 |
+| tuning_low_mc (project row), 20 samples | at most 2.5 MHz | 2.289 MHz | ff_cold, sample 16 |
+| tuning_high_mc (project row), 20 samples | at least 7.5 MHz | 7.700 MHz | ss_hot, sample 12 |
+| model_step (project row), least rise from one code to the next | at least 0.5% | 1.39% | ff_cold |
+| off_current (project row), VDD current at code 0 | at most 1 uA | 0.153 uA | ff_hot |
+| wakeup (project row), code 0 to the code nearest 5 MHz | at most 2 us | 1.52 us | ff_cold |
+| psrr_f0 (project row), VDD to VOUT at 5 MHz (drawn core) | at least 30 dB | 34.8 dB | tt |
+| ramp_forward (project row), ring junctions on a 10 us VDD rise | at most 300 mV | 3.8 mV | ss_cold |
+| skew_step (project row), code step skewed through 00000 | at most 0.5 dB | -0.088 dB | ff_cold |
 
-Every row is met. The code-map rows at typical, which stood as out of reach in the release
-before, now hold over CI's 20 samples and over 40 more at another seed (`doc/f31_room.md`):
-the trimmed MIM centres f2 at 2.51 MHz and the new devices redraw the samples, but the sigma
-of f2 is still about 2%, so roughly one part in a hundred would miss the 5% window at code 2.
-Nominal f31 at ss_hot is 7.80 MHz, 6.8 sigma of its mismatch spread over 7.5 MHz. Stretch
-rows from the same run: integ_band_lo 0.84 MHz at ff_cold (met), integ_band_hi 19.4 MHz at
-ff_hot against 40 MHz (missed; a stretch row, printed by signoff and gating nothing),
-q_tight 2.12 at ff_hot (met). `signoff/integ.toml` passes drc, pex and its row (G0 of the
-drawn core at code 8), and its lvs item is pending under 'tool:'. The three planted circuit
-faults are caught: bmirror's copies left short (typ_fc), bmirror's bit 2 leg left at two
-units (model_step) and the I_B switch left on in power-down (off_current). The layout fault is
-caught by the netgen match of `make lvs`. Every sg13_hv finger is at most 10 um wide and
-every channel at most 10 um long, in the leaf netlists and the extracted core alike, checked
-by `make test`. `doc/tune.png` and `doc/burst.png` show the tuning curves and the burst of
-`make typ` from the run named above, drawn by `scripts/plot_curves.py`; the data
-sheet's curves are current.
+Every row is met. The code map at typical holds over CI's 20 samples, but sample 16 puts f18
+at 7.865 MHz against the 7.875 MHz limit: the supply-rejection fixes raised every centre
+frequency by about 0.8%, and the MIMs (back to 63.1 um square) and the offset leg (0.25 unit)
+brought it back to f2 2.480 MHz and f18 7.692 MHz, with nominal f31 at ss_hot 7.776 MHz
+(`doc/failures/supply-rejection.md`). Over CI's samples the sigma of f2 is 57 kHz (2.3%),
+as before the fixes, and the design review's G1 puts that of f18 at 1.2%. The yield of the code map has not been measured over another seed since then; at
+the release before, 3 of 40 samples of another seed missed typ_f18_mc (G1), so CI's seed passing says little of the yield. Stretch rows from the same run:
+integ_band_lo 0.83 MHz at ff_cold (met), integ_band_hi 17.3 MHz at ff_hot against 40 MHz
+(missed; a stretch row, printed by signoff and gating nothing), q_tight 2.11 at ff_hot (met).
+`signoff/integ.toml` passes drc, pex and its rows (G0 of the drawn core at code 8), and its
+lvs item is pending under 'tool:'. The three planted circuit faults are caught: bmirror's
+copies left short (typ_fc), bmirror's bit 2 leg left at two units (model_step) and the I_B
+switch left on in power-down (off_current). Of the two layout faults, a loop diode drawn
+onto M2 is caught by the netgen match of `make lvs`, and P1's isolbox rings drawn onto the
+VDD rail (which netgen passes) by the well-net check of `make drawn`. Every sg13_hv finger
+is at most 10 um wide and every channel at most 10 um long, in the leaf netlists and the
+extracted core alike, checked by `make test`. `doc/tune.png` and `doc/burst.png` show the
+tuning curves and the burst of that run, drawn from its raw files by `scripts/plot_curves.py`;
+the data sheet's curves are from `make datasheet-runs` at commit c4855d9.
 
-Records of the runs outside CI: `doc/phase_sweep.md` (integ's phase error at every code and
+Records of the runs outside CI, each naming its commit, all from before the supply-rejection
+fixes and not run again since: `doc/phase_sweep.md` (integ's phase error at every code and
 corner, within 1.09 deg on the extracted core), `doc/mc.md` (30-sample mismatch set),
-`doc/crossings.md` (the crossings of supply, temperature and passives), `doc/model.md`
-(the model beside a 31-code transistor sweep, within 2.1% at every code) and
-`doc/f31_room.md` (code 31 at ss_hot over 40 samples of another seed).
+`doc/crossings.md` (the crossings of supply, temperature and passives), `doc/model.md` (the
+model beside a 31-code transistor sweep, within 2.1% at every code) and `doc/f31_room.md`
+(code 31 at ss_hot over 40 samples of another seed). `doc/supply_split.md` records the
+split of the supply's paths before the fixes; the split after them is a record of `make
+datasheet-runs` at commit c4855d9.
+
+## Supply rejection
+
+Rejection of VDD's ripple at VOUT, at the code nearest 5 MHz with VIN AC-grounded through its
+1 kOhm and VREF, IREF and the code held still:
+
+| Figure | 1 MHz | 5 MHz | 10 MHz |
+|---|---|---|---|
+| Least over five corners | 42.9 dB | 34.8 dB (tt) | 36.6 dB |
+| With VREF from VDD/2 through 100 Ohm and 10 nF | 22.6 dB | 31.4 dB | 34.9 dB |
+
+The 5 MHz figure is row psrr_f0 of the run named under Results; the rest are from `make
+datasheet-runs` at commit b13ead1. Each conveyor's bias PMOS M9/M10 are 54 um, P9 follows VDD
+through a 7 pF gate capacitor (MC9), the isolated wells' rings sit on VQ (VDD through 200 kOhm
+and 5 pF, `ringq`), sfbuf's I_B has a 10 pF bypass (MCB), and a 40 fF MIM from VDD to D4
+(CC4) cancels most of what M10 and the Z-side mirror still inject. The split of paths in the
+data sheet shows that the figure rests on cancellation: bmirror's path stands at -153% of
+the total at tt and -217% at ss_hot, against the conveyors' paths. VOUT follows the VREF pin
+at about 0 dB, so the host's VREF must carry VDD's ripple at 5 MHz at least 55 dB down, and
+VDD must rise from 0 V in 10 us or more, because VQ lags a faster rise (a 4 us rise
+forward-biases a ring junction by 0.75 V; row ramp_forward holds the 10 us case under 4 mV).
+`doc/failures/supply-rejection.md` gives the attempts, and `doc/supply_split.md` the split
+before the fixes.
 
 ## Power-down
 
@@ -122,8 +153,8 @@ host forces into IREF.
 
 | Figure | Min | Max | Limit |
 |---|---|---|---|
-| VDD current 90 to 100 us after the step to code 0, IREF apart | 0.069 uA | 0.138 uA | at most 1 uA |
-| Wake-up to within 1 dB of the steady output, BP and LP from either rail | 1.10 us | 1.32 us | at most 2 us |
+| VDD current 90 to 100 us after the step to code 0, IREF apart | 0.080 uA | 0.153 uA | at most 1 uA |
+| Wake-up to within 1 dB of the steady output, BP and LP from either rail | 1.16 us | 1.52 us | at most 2 us |
 | Delay from code 00000 to PD | 76 ns | 129 ns | |
 
 The first two rows are the `off` bench in the run named under Results, the delay is from
@@ -135,14 +166,18 @@ operating point of czdet alone at ss_hot, tt and ff_cold, commit afcf7e8).
 ## Drawn core
 
 The integrating core integ (P1, negres, the BP R0 bank, rzero_bp and the MIM) is drawn by
-`layout/integ.tcl` with the kit's Magic generators and straight wires, and is 426.3 um x
-64.2 um (27,345 um2, the figure integ.area_um2 of `signoff run signoff/integ.toml` in the
+`layout/integ.tcl` with the kit's Magic generators and straight wires, and is 426.6 um x
+75.5 um (32,184 um2, the figure integ.area_um2 of `signoff run signoff/integ.toml` in the
 run named under Results). From
 the left are negres, the R0 bank, P1 with rzero_bp in its free corner, and the MIM as one
-62.8 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
+63.1 um block. Each conveyor stacks its NMOS bias row, the loop NMOS M1 and M2 beside the
 NMOS output mirror, the loop PMOS M3 and M4 beside the PMOS output mirror, and its PMOS bias
 row. M1 and M2 each sit in their own isolated p-well with its body on its source, and M3 and
-M4 each in an n-well on their source. The bias mirrors and the 1:1 output mirrors are pair
+M4 each in an n-well on their source. The n-well rings of the isolated p-wells sit on VQ, a
+labelled port that `ringq` filters from VDD, reached by one riser to a Metal5 track. Above
+each conveyor's PMOS bias row (M9 and M10, 54 um each) lie two rows of nine fingers of MC9,
+P9's 7 pF gate capacitor to VDD, and over the bias row the 40 fF MIM CC4 from VDD to D4,
+its TopMetal1 entering from below. The bias mirrors and the 1:1 output mirrors are pair
 units interleaved in common centroid, with a dummy at each end of a row. The negres 8:1
 mirrors are unit fingers with the output unit alone in the middle. Each R0 bit is a series
 string of one rppd strip (0.5 um x 39.86 um, 64 strips in bit 0), side by side with a dummy
@@ -161,17 +196,20 @@ resistor, as the schematic has them.
 
 The integ bench at typical on the extracted core, with the schematic's figures in
 parentheses, from `signoff sim signoff/abalune.toml integ --corner tt` with and without
-`--schematic` at commit afcf7e8:
+`--schematic` at commit c4855d9:
 
 | Code | G0 (dB) | fu (MHz) | Phase error (deg) | 5 deg band (MHz) |
 |---|---|---|---|---|
-| 2 | 38.2 (38.4) | 2.41 (2.39) | -0.09 (+0.40) | 0.35 to 16.5 (0.35 to 28.5) |
-| 8 | 37.6 (37.9) | 4.89 (4.87) | +0.02 (+0.48) | 0.74 to 35.2 (0.72 to 56.9) |
-| 18 | 36.9 (37.2) | 7.54 (7.54) | +0.03 (+0.49) | 1.17 to 53.7 (1.14 to 85.4) |
+| 2 | 38.2 (38.5) | 2.39 (2.36) | -0.18 (+0.24) | 0.35 to 13.5 (0.34 to 21.6) |
+| 8 | 37.6 (37.9) | 4.87 (4.85) | -0.06 (+0.34) | 0.74 to 29.3 (0.71 to 45.2) |
+| 18 | 36.9 (37.2) | 7.53 (7.52) | -0.04 (+0.37) | 1.17 to 45.0 (1.13 to 69.3) |
 
-The drawn core adds about 0.5 deg of lag at every code, mostly from about 70 fF of wiring on
-P1's G1, G3, D2 and D4. rzero_bp's triode (152 um) was set on the extracted netlist, so the
-drawn core sits at -90 deg at typical and the schematic leads by 0.5 deg.
+The drawn core adds about 0.4 deg of lag at every code, mostly from the wiring on P1's G1,
+G3, D2 and D4. rzero_bp's triode (152 um) was set on the extracted netlist, so the drawn core
+sits within 0.2 deg of -90 at typical and the schematic leads by about 0.3 deg. The upper
+edge of the 5 deg band at code 8 fell from 35.2 MHz at commit afcf7e8 to 29.3 MHz here, with
+the supply-rejection fixes in the core between them; which of them moved it was not traced,
+and the edge is judged only by a stretch row.
 
 ## Model
 
@@ -202,13 +240,13 @@ recipe, so signoff's post scripts and command benches run in it as well. KLayout
 KLayout's own Python. `make clean` keeps `.venv`. Every design run depends on the leaf netlists
 and on the drawn core's extraction, so a fresh clone builds both before it simulates.
 
-Both commands were run in fresh clones of commit f635b02 with an empty HOME and a Python that
-holds no package of the list first on PATH:
+Both commands were run in fresh clones of commit c4855d9 with an empty HOME and a Python that
+holds no package of the list first on PATH (the second beside the shared lock):
 
 ```
 v=$(mktemp -d)/bare; python3 -m venv $v
-PATH=$v/bin:$PATH HOME=$(mktemp -d) make typ            # 32 s: fc_mhz 5.035, power_mw 1.289
-PATH=$v/bin:$PATH HOME=$(mktemp -d) CI=true bash .ci/run  # 558 s on 8 cores, green
+PATH=$v/bin:$PATH HOME=$(mktemp -d) make typ            # 34 s: fc_mhz 5.012, power_mw 1.284
+PATH=$v/bin:$PATH HOME=$(mktemp -d) CI=true bash .ci/run  # 580 s on 8 cores, green
 ```
 
 `make device-range`, which `make test` runs before pytest, reads every leaf netlist and the
@@ -243,8 +281,9 @@ venv` fails there. It checks that the machine's tools are there (OpenVAF among t
 test`, which builds `.venv` and everything else from source (netlists, the layout, its extraction
 and netgen match), and prints `signoff/pending`. It runs with an empty HOME.
 The run named under Results, in a fresh clone beside the shared lock (which signoff then
-compares), took 558 s of wall time on an 8-core machine and 42.0 min of CPU time (40.5 min
-user, 1.5 min system), inside the plan's budget of 60 min of CPU. Most of it goes to the
+compares), took 580 s of wall time on an 8-core machine and 46.5 min of CPU time (44.8 min
+user, 1.7 min system), inside the plan's budget of 60 min of CPU. Most of it goes to the
 znode bench (100 runs with the drawn core), the code-map rows (100 tune runs), the `off`
 bench (about 75 s a corner, three copies of the filter) and the faults, which rerun their
-rows at every corner. On 2 cores expect about 20 to 25 min.
+rows at every corner; the spec step took 322 s of wall time and the faults 206 s. On 2 cores
+expect about 25 min.

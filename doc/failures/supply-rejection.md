@@ -66,6 +66,12 @@ offset leg MLT from 0.3 to 0.25 unit (2.4 to 2.0 um), which lowers code 2 the mo
 found the model bench's block netlists still without the VQ port (its decks call the cells by
 position); they now give VQ the VDD, which carries no AC there.
 
+## A data-sheet bench that stalled
+With these circuits `benches/start_vref.sp` (VREF, IREF and the code up 10 us before VDD) stopped
+at tt with "Timestep too small" on CODE0 as VDD passed 2 V, and ran on for over 14 minutes at
+ff_hot. A ceiling of 50 ns on the time step runs it at the five corners, and BP and LP sit
+within 15 mV of VREF 40 us after VDD is up.
+
 ## A fault in the split itself
 The first split of the extracted core read a flat 13 dB at code 3: the script renamed every
 word with a dot, so Magic's capacitor values (1.39f) became 1__39f, read as 1 F. It now renames
