@@ -13,7 +13,7 @@ space := $(empty) $(empty)
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: venv netlist drawn clean test device-range typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet datasheet-runs
+.PHONY: venv netlist drawn clean test device-range typ bode mc crossings phase-sweep nearest layout lvs pex picture model-check model-sweep model-curves datasheet datasheet-runs
 .DELETE_ON_ERROR:
 
 # ENVIRONMENT
@@ -106,6 +106,15 @@ CROSSINGS = ss_cold_3v6,ff_hot_3v0,ss_bcs,ff_wcs
 crossings: venv netlist drawn
 	signoff sim runs/crossings.toml tune integ znode near5 hd3 start off skew \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD_DIR)/crossings
+
+# The bracketed search for the code nearest 5 MHz beside the full search, at the five corners
+# and over a fixed-seed mismatch set at typical and the corners nearest a tie
+NEAREST_SEED ?= 5
+nearest: venv netlist drawn
+	signoff sim runs/nearest.toml nearest --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+		--samples 0 -j $(JOBS) --out $(BUILD_DIR)/nearest
+	signoff sim runs/nearest.toml nearest --samples 20 --seed $(NEAREST_SEED) -j $(JOBS) \
+		--out $(BUILD_DIR)/nearest_mc
 
 # LAYOUT
 # Magic runs the layout script in build/layout. A Tcl error there ends the script before the

@@ -1,11 +1,20 @@
 * CODE NEAREST 5 MHZ
-* Codes 3 to 16 cover every corner. Each peak is placed by a parabola through its three
-* highest points in dB over log frequency, and the code whose peak lies nearest 5 MHz in
-* log frequency wins.
-let trial_code = 3
+* f0 rises with the code, so two neighbouring codes whose peaks lie either side of 5 MHz
+* decide it. The first run is at code 8, and each further run goes to the code that the
+* square-root law of I_SS = (code + 0.75) x 1 uA predicts from the measured peak nearest
+* 5 MHz, kept between the codes already measured either side. Each peak is placed by a
+* parabola through its three highest points in dB over log frequency, and the measured code
+* whose peak lies nearest 5 MHz in log frequency wins.
+let target = log10(5e6)
+let peak_by_code = vector(33)
+let measured = vector(33) * 0
+let bracket_low = 0
+let bracket_high = 32
+let trial_code = 8
 let nearest_code = 0
-let nearest_distance = 1e9
-while trial_code <= 16
+let search_runs = 0
+let searching = 1
+while searching
   alterparam code = $&trial_code
   reset
   save vin vout
@@ -28,13 +37,54 @@ while trial_code <= 16
       let logpeak = logf[top] + 0.5 * (logf[top + 1] - logf[top]) * (gain[top - 1] - gain[top + 1]) / bend
     end
   end
-  let distance = abs(logpeak - log10(5e6))
-  if distance < nearest_distance
-    let nearest_distance = distance
-    let nearest_code = trial_code
-  end
+  let peak_by_code[trial_code] = logpeak
   destroy all
-  let trial_code = trial_code + 1
+  let search_runs = search_runs + 1
+  let measured[trial_code] = 1
+  let logpeak = peak_by_code[trial_code]
+  if logpeak <= target and trial_code > bracket_low
+    let bracket_low = trial_code
+  end
+  if logpeak > target and trial_code < bracket_high
+    let bracket_high = trial_code
+  end
+
+  * NEAREST OF THE MEASURED CODES
+  let nearest_code = 0
+  let nearest_distance = 1e9
+  let candidate = 1
+  while candidate <= 31
+    if measured[candidate]
+      let distance = abs(peak_by_code[candidate] - target)
+      if distance < nearest_distance
+        let nearest_distance = distance
+        let nearest_code = candidate
+      end
+    end
+    let candidate = candidate + 1
+  end
+
+  * NEXT CODE
+  * Code 0 or 32 as a bracket end means no code was measured on that side, so the edge
+  * code itself closes the bracket. Four runs close it at every corner, and a bracket left
+  * open after four is reported rather than guessed.
+  if bracket_high - bracket_low <= 1 or nearest_code = 0
+    let searching = 0
+  else
+    if search_runs >= 4
+      let nearest_code = 0
+      let searching = 0
+    else
+      let estimate = (nearest_code + 0.75) * 10 ^ (2 * (target - peak_by_code[nearest_code])) - 0.75
+      let trial_code = floor(estimate + 0.5)
+      if trial_code < bracket_low + 1
+        let trial_code = bracket_low + 1
+      end
+      if trial_code > bracket_high - 1
+        let trial_code = bracket_high - 1
+      end
+    end
+  end
 end
 if nearest_code = 0
   echo "Error: no code found near 5 MHz"
