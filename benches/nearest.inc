@@ -65,9 +65,9 @@ while searching
   end
 
   * NEXT CODE
-  * Code 0 or 32 as a bracket end means no code was measured on that side, so the edge
-  * code itself closes the bracket. Four runs close it at every corner, and a bracket left
-  * open after four is reported rather than guessed.
+  * A bracket end of 0 or 32 stands for no code measured on that side, so code 1 above 5 MHz
+  * or code 31 below it closes the bracket. A bracket still open after four runs is reported
+  * rather than guessed.
   if bracket_high - bracket_low <= 1 or nearest_code = 0
     let searching = 0
   else
