@@ -87,6 +87,10 @@ RECORDS = {
     "figures": {"bench": nonempty, "corner": nonempty, "name": nonempty, "value": number},
     "signoff_values": {"row": nonempty, "where": nonempty, "value": number, "unit": optional_text, "netlist": nonempty},
     "tuning": {"corner": nonempty, "code": code, "source": choice("model", "transistors"), "f0_mhz": positive, "q": positive},
+    "vin_offset": {"corner": choice(*CORNERS), "code": code, "offset_mv": integer, "vin_mv": number, "lp_mv": number,
+                   "fc_mhz": positive, "fc_shift_pct": number, "q": positive, "gain_db": number},
+    "zout": {"corner": choice(*CORNERS), "code": code, "zout_ohm": positive, "rout_ohm": positive, "vout_dc_mv": number,
+             "shift_10k_mv": number, "loss_10k_db": number, "rout_10k_ohm": positive, "rload_1db_kohm": positive},
 }
 
 
@@ -179,7 +183,52 @@ def load(data):
     for corner in set(records["tuning"].column("corner")):
         if len(records["tuning"].select(corner=corner, source="model")) < 2:
             raise RecordError(f"{records['tuning'].path}: fewer than two model points at {corner}")
+    offset = records["vin_offset"]
+    for corner in CORNERS:
+        increasing(offset, "offset_mv", corner=corner)
+        steps = offset.column("offset_mv", corner=corner)
+        if not (0 in steps and any(step < 0 for step in steps) and any(step > 0 for step in steps)):
+            raise RecordError(f"{offset.path}: {corner} needs a level at VREF and one on each side")
+        if len(set(offset.column("code", corner=corner))) != 1:
+            raise RecordError(f"{offset.path}: more than one code at {corner}")
+        if offset.select(corner=corner, offset_mv=0)[0]["fc_shift_pct"] != 0.0:
+            raise RecordError(f"{offset.path}: the shift at VREF is not 0 at {corner}")
+    drive = records["zout"]
+    for corner in CORNERS:
+        if len(drive.select(corner=corner)) != 1:
+            raise RecordError(f"{drive.path}: no single row at {corner}")
     return records
+
+
+def common_mode_range(record, rows):
+    """Least and greatest source level (mV from VREF) whose every step from VREF meets both rows at every corner."""
+    try:
+        shift_max = rows["vin_offset_fc"]["max"]
+        q_min, q_max = rows["vin_offset_q"]["min"], rows["vin_offset_q"]["max"]
+    except KeyError as error:
+        raise RecordError(f"the configuration has no limit {error} of the rows vin_offset_fc and vin_offset_q") from None
+
+    def meets(step):
+        found = record.select(offset_mv=step)
+        return len(found) == len(CORNERS) and all(
+            abs(row["fc_shift_pct"]) <= shift_max and q_min <= row["q"] <= q_max for row in found)
+
+    steps = sorted(set(record.column("offset_mv")))
+    low = high = 0
+    for step in sorted((step for step in steps if step < 0), reverse=True):
+        if not meets(step):
+            break
+        low = step
+    for step in (step for step in steps if step > 0):
+        if not meets(step):
+            break
+        high = step
+    return low, high
+
+
+def pin_level(record, step):
+    """VIN - VREF at the pin for a source step, the one nearest VREF over the corners."""
+    return min(record.column("vin_mv", offset_mv=step), key=abs) if step else 0.0
 
 
 class Figures:
@@ -398,6 +447,26 @@ def curves(records, out):
     volt_axis.legend(ncol=5, fontsize=8)
     current_axis.legend(fontsize=8)
     save(figure, "startup_vref.png", start, WHOLE)
+
+    # input common-mode range
+    offset = records["vin_offset"]
+    figure, (shift_axis, q_axis) = plt.subplots(1, 2, figsize=size)
+    for index, corner in enumerate(CORNERS):
+        level = offset.column("vin_mv", corner=corner)
+        shift_axis.plot(level, offset.column("fc_shift_pct", corner=corner), "o-", color=f"C{index}", label=corner)
+        q_axis.plot(level, offset.column("q", corner=corner), "o-", color=f"C{index}", label=corner)
+    for axis in (shift_axis, q_axis):
+        for step in (-50, 50):
+            axis.axvline(pin_level(offset, step), color="0.5", linestyle=":")
+        axis.set_xlabel("VIN - VREF (mV)")
+    for limit in (-5.0, 5.0):
+        shift_axis.axhline(limit, color="0.5", linestyle=":")
+    for limit in (1.6, 2.4):
+        q_axis.axhline(limit, color="0.5", linestyle=":")
+    shift_axis.set_ylabel("centre frequency shift from VIN at VREF (%)")
+    q_axis.set_ylabel("Q")
+    shift_axis.legend(fontsize=8)
+    save(figure, "vin_offset.png", offset, WHOLE)
     return drawn
 
 
@@ -465,6 +534,23 @@ def document(records, figures, rows, corners):
     power = records["power_code"]
     fig = figures
 
+    offset = records["vin_offset"]
+    drive = records["zout"]
+    range_low, range_high = common_mode_range(offset, rows)
+    if range_low == 0 or range_high == 0:
+        range_text = "none: fc or Q leaves its window at the first step from VREF"
+    else:
+        range_text = f"{fmt(pin_level(offset, range_low), 2)} to +{fmt(pin_level(offset, range_high), 2)} mV about VREF"
+    heaviest = max(drive.rows, key=lambda row: row["rload_1db_kohm"])
+    conditions = []
+    for parameter, value in CONDITIONS:
+        if parameter == "Load on VOUT":
+            value += (f", in parallel with {fmt(heaviest['rload_1db_kohm'])} kOhm or more to VREF for at most 1 dB "
+                      "of loss at 5 MHz (see Output drive)")
+        conditions.append([parameter, value])
+        if parameter == "VREF":
+            conditions.append(["VIN's DC level, VIN - VREF", range_text + " (see Input common-mode range)"])
+
     def row_span(name):
         found = [entry["value"] for entry in values.rows if entry["row"] == name and "sample" not in entry["where"]]
         if len(found) != len(CORNERS):
@@ -508,7 +594,9 @@ def document(records, figures, rows, corners):
 
     add("## Pins")
     add("")
-    add(table(["Pin", "Type", "Description"], PINS))
+    add(table(["Pin", "Type", "Description"], [
+        [pin, kind, f"{text}, DC level within the input common-mode range" if pin == "VIN" else text]
+        for pin, kind, text in PINS]))
     add("")
 
     add("## Absolute maximum ratings")
@@ -533,7 +621,7 @@ def document(records, figures, rows, corners):
 
     add("## Operating conditions")
     add("")
-    add(table(["Parameter", "Value"], CONDITIONS))
+    add(table(["Parameter", "Value"], conditions))
     add("")
     add("The sign-off corners combine process, supply and temperature as follows. Resistors, MIM "
         "capacitors and bipolars follow the process corner (wcs with ss, bcs with ff).")
@@ -774,6 +862,91 @@ def document(records, figures, rows, corners):
                "VREF current at tt (uA)", "VREF current, max over corners (uA)"], power_rows))
     add("")
     add(source(power, WHOLE))
+    add("")
+
+    stepped = [row for row in offset.rows if row["offset_mv"]]
+    divided = 100.0 * (1.0 - sum(row["vin_mv"] / row["offset_mv"] for row in stepped) / len(stepped))
+    add("### Input common-mode range")
+    add("")
+    add("![vin_offset](datasheet/vin_offset.png)")
+    add("")
+    add("VIN is DC-coupled to P1's Y, and R_B holds it at VREF only while the host leaves its DC level free. A "
+        "host that holds VIN away from VREF drives (VIN - VREF)/Rx of DC current through P1's X. LP moves by "
+        "about as much in the opposite direction, so that P3 cancels that current, and the conveyors then run "
+        "away from their quiescent point, with their class AB cells above I_SS. The bench finds the code "
+        "nearest 5 MHz once with VIN's source at VREF, then steps the DC level of the 1 kOhm source and "
+        "measures fc, Q and the centre gain at each step. The curves plot the centre frequency's shift from "
+        f"its value at VREF and Q against VIN - VREF at the pin, which is about {fmt(divided, 1)}% smaller than "
+        "the source's step across the 1 kOhm and R_B. The dotted lines mark VIN at the source's +-50 mV that the "
+        "rows judge, 5% and Q from 1.6 to 2.4.")
+    add("")
+    steps = sorted(set(offset.column("offset_mv")) - {0})
+    offset_rows = []
+    for step in steps:
+        cells = [f"{step:+d}"]
+        for corner in CORNERS:
+            found = offset.select(corner=corner, offset_mv=step)
+            cells.append(f"{found[0]['fc_shift_pct']:+.1f}%, {found[0]['q']:.2f}" if found else "not run")
+        offset_rows.append(cells)
+    add(table(["Source level from VREF (mV)"] + [f"{corner}: shift, Q" for corner in CORNERS], offset_rows))
+    add("")
+    codes = ", ".join(f"{corner} {offset.column('code', corner=corner)[0]}" for corner in CORNERS)
+    centres = [row["fc_mhz"] for row in offset.select(offset_mv=0)]
+    add(source(offset, WHOLE) + f" Codes: {codes}. At VREF the centre lies at {fmt(min(centres))} to "
+        f"{fmt(max(centres))} MHz.")
+    add("")
+    judged = [row for row in offset.rows if abs(row["offset_mv"]) == 50]
+    below = sum(abs(row["fc_shift_pct"]) for row in offset.rows if row["offset_mv"] < 0)
+    above = sum(abs(row["fc_shift_pct"]) for row in offset.rows if row["offset_mv"] > 0)
+    faster = "below" if below > above else "above"
+    if range_low == 0 or range_high == 0:
+        add("fc or Q leaves its window at the first step from VREF at some corner, so the filter has no input "
+            "common-mode range to state.")
+    else:
+        add(f"Over +-50 mV the centre frequency moves by at most {fmt(max(abs(row['fc_shift_pct']) for row in judged), 2)}% "
+            f"and Q stays within {fmt(min(row['q'] for row in judged))} to {fmt(max(row['q'] for row in judged))} "
+            f"(rows vin_offset_fc and vin_offset_q). The centre frequency stays within "
+            f"{rows['vin_offset_fc']['max']:g}% of its value at VREF and Q within "
+            f"{rows['vin_offset_q']['min']:g} to {rows['vin_offset_q']['max']:g} at every corner for source levels "
+            f"from {range_low:+d} to {range_high:+d} mV, which is the input common-mode range: VIN - VREF from "
+            f"{fmt(pin_level(offset, range_low), 2)} to +{fmt(pin_level(offset, range_high), 2)} mV at the pin. "
+            f"The source is stepped at {', '.join(f'{step:+d}' for step in steps)} mV, so each edge of the range "
+            "is a step, and the true edge lies between it and the next step out. The centre frequency moves "
+            f"faster for VIN {faster} VREF. The host must hold VIN's DC level within this range of VREF.")
+    add("")
+    add("The input stays DC-coupled. A coupling capacitor ahead of P1's Y, with a resistor to VREF, would need "
+        "about 70 pF, twelve times one integrating MIM, and would take the DC gain of the low-pass response "
+        "at LP to 0.")
+    add("")
+
+    levels = drive.column("vout_dc_mv")
+    add("### Output drive")
+    add("")
+    add("VOUT is the source of sfbuf's PMOS follower MF, fed from VDD by 100 uA of I_B. A resistive load to "
+        f"VREF takes (VOUT - VREF)/R of I_B away from MF, because VOUT sits {fmt(min(levels))} to "
+        f"{fmt(max(levels))} mV above VREF. "
+        "MF's transconductance falls with its current, so the output resistance rises with the load and the "
+        "gain falls faster than the unloaded output resistance suggests. The bench sets the code nearest "
+        "5 MHz and keeps the 2 pF load throughout. The output resistance is the real part of VOUT's impedance "
+        "at 5 MHz from an AC current into VOUT, with the 2 pF, and the 10 kOhm where it is fitted, taken back "
+        "out. The gain loss is that of VOUT/VIN at 5 MHz against the unloaded gain, and the least load is "
+        "found by bisection in the load's logarithm to 0.2%.")
+    add("")
+    drive_rows = []
+    for corner in CORNERS:
+        row = drive.select(corner=corner)[0]
+        drive_rows.append([corner, row["code"], fmt(row["rout_ohm"]), fmt(row["rout_10k_ohm"]),
+                           fmt(row["vout_dc_mv"]), fmt(row["shift_10k_mv"]), fmt(row["loss_10k_db"]),
+                           fmt(row["rload_1db_kohm"])])
+    add(table(["Corner", "Code", "Output resistance at 5 MHz (Ohm)", "Same, into 10 kOhm to VREF (Ohm)",
+               "VOUT - VREF, unloaded (mV)", "DC shift of VOUT into 10 kOhm (mV)",
+               "Gain loss into 10 kOhm at 5 MHz (dB)", "Least load to VREF for 1 dB of loss (kOhm)"], drive_rows))
+    add("")
+    add(source(drive, WHOLE))
+    add("")
+    add(f"A load to VREF of {fmt(heaviest['rload_1db_kohm'])} kOhm or more in parallel with the 2 pF keeps the "
+        f"gain loss at 5 MHz within 1 dB at every corner, the worst being {heaviest['corner']}. A host that "
+        "needs a heavier load must buffer VOUT.")
     add("")
 
     add("## Start-up with VREF leading VDD")

@@ -32,10 +32,14 @@ RUNS = (
     ("hd3_level", ("hd3_level",), HD3_CORNERS),
     ("integ", ("integ",), ("tt",)),
     ("typ", ("typ",), ("tt",)),
+    ("drive", ("vin_offset", "zout"), CORNERS),
 )
 # the supply-rejection split, a study of its own in runs/
 SPLIT_CONFIG = "runs/supply_split.toml"
 SPLIT_FREQUENCIES = ("1", "5", "10")
+OFFSET_LABEL = re.compile(r"^fc_mhz_(m\d+|p\d+|0)$")
+ZOUT_FIGURES = ("zout_5mhz_ohm", "rout_5mhz_ohm", "vout_dc_mv", "shift_10k_mv", "loss_10k_db", "rout_10k_ohm",
+                "rload_1db_kohm")
 
 
 class RunError(Exception):
@@ -243,6 +247,35 @@ def burst_record(out, data, revision):
     write_csv(data / "burst.csv", comment("typ", ["tt"], revision), ["time_us", "vin_v", "vout_v"], rows)
 
 
+def offset_mv(label):
+    return 0 if label == "0" else int(label[1:]) * (-1 if label[0] == "m" else 1)
+
+
+def vin_offset_record(out, data, revision):
+    rows = []
+    for corner in CORNERS:
+        printed = figures(out / "spec" / "vin_offset" / corner)
+        labels = sorted((match.group(1) for match in map(OFFSET_LABEL.match, printed) if match), key=offset_mv)
+        if "0" not in labels:
+            raise RunError(f"vin_offset at {corner} printed no figures at VREF")
+        for label in labels:
+            rows.append([corner, int(printed["code"]), offset_mv(label), printed[f"vin_mv_{label}"],
+                         printed[f"lp_mv_{label}"], printed[f"fc_mhz_{label}"], printed[f"fc_shift_pct_{label}"],
+                         printed[f"q_{label}"], printed[f"gain_db_{label}"]])
+    write_csv(data / "vin_offset.csv", comment("vin_offset", CORNERS, revision),
+              ["corner", "code", "offset_mv", "vin_mv", "lp_mv", "fc_mhz", "fc_shift_pct", "q", "gain_db"], rows)
+
+
+def zout_record(out, data, revision):
+    rows = []
+    for corner in CORNERS:
+        printed = figures(out / "spec" / "zout" / corner)
+        rows.append([corner, int(printed["code"])] + [printed[name] for name in ZOUT_FIGURES])
+    write_csv(data / "zout.csv", comment("zout", CORNERS, revision),
+              ["corner", "code", "zout_ohm", "rout_ohm", "vout_dc_mv", "shift_10k_mv", "loss_10k_db",
+               "rout_10k_ohm", "rload_1db_kohm"], rows)
+
+
 def figures_record(out, data, revision):
     rows = []
     for group, names, corners in RUNS[:2]:
@@ -265,6 +298,17 @@ def values_record(source, data, run, revision):
     print(f"wrote {os.path.relpath(target, ROOT)} ({len(lines) - 1} rows)")
 
 
+# records of each run folder
+WRITERS = {
+    "corners": (noise_record, psrr_record, startup_record, power_record),
+    "hd3_level": (hd3_record,),
+    "integ": (bode_record,),
+    "typ": (burst_record,),
+    "drive": (vin_offset_record, zout_record),
+    "split": (split_record,),
+}
+
+
 # COMMAND LINE
 
 def main(argv):
@@ -276,7 +320,10 @@ def main(argv):
     parser.add_argument("--values-from", metavar="FOLDER", help="copy FOLDER/spec/values.csv and stop")
     parser.add_argument("--run", help="the command and commit that made --values-from")
     parser.add_argument("--commit", help="commit to name in place of the work tree's")
+    parser.add_argument("--only", action="append", choices=[group for group, _, _ in RUNS] + ["split"],
+                        help="run and record these groups alone")
     args = parser.parse_args(argv[1:])
+    groups = args.only or [group for group, _, _ in RUNS] + ["split"]
 
     out = ROOT / args.out
     data = ROOT / args.data
@@ -290,18 +337,15 @@ def main(argv):
             return 0
         if not args.records_only:
             for group, benches, corners in RUNS:
-                simulate(benches, corners, out / group, args.jobs)
-            simulate(("split",), CORNERS, out / "split", args.jobs, SPLIT_CONFIG)
-        corners_out = out / "corners"
-        noise_record(corners_out, data, revision)
-        psrr_record(corners_out, data, revision)
-        split_record(out / "split", data, revision)
-        startup_record(corners_out, data, revision)
-        power_record(corners_out, data, revision)
-        hd3_record(out / "hd3_level", data, revision)
-        bode_record(out / "integ", data, revision)
-        burst_record(out / "typ", data, revision)
-        figures_record(out, data, revision)
+                if group in groups:
+                    simulate(benches, corners, out / group, args.jobs)
+            if "split" in groups:
+                simulate(("split",), CORNERS, out / "split", args.jobs, SPLIT_CONFIG)
+        for group in groups:
+            for write in WRITERS[group]:
+                write(out / group, data, revision)
+        if all(group in groups for group, _, _ in RUNS[:2]):
+            figures_record(out, data, revision)
     except (RunError, rawfile.RawError, KeyError, OSError) as error:
         print(f"datasheet_runs.py: {error}", file=sys.stderr)
         return 1

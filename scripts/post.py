@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 
 # The arrays are small, so BLAS threads would only add start-up time.
@@ -25,6 +26,9 @@ HD3_PP_MV = (180.0, 220.0)
 TUNE_CODES = (1, 2, 8, 18, 31)
 WAKE_STEP = 20e-9
 SKEW_STEP = 1.5e-6
+OFFSET_FILE = re.compile(r"^vin_offset_(-?\d+)mv(_op)?\.raw$")
+OFFSET_JUDGED_MV = 50
+OFFSET_NODES = {"vin": "vin", "bp": "xdut.bp", "lp": "xdut.lp", "vout": "vout"}
 
 
 class CheckError(Exception):
@@ -175,8 +179,64 @@ def skew(folder):
     return {"skew_excess_db": skew_db - clean_db, "clean_db": clean_db, "skew_db": skew_db}
 
 
+def _offset_label(millivolts):
+    return f"m{-millivolts}" if millivolts < 0 else f"p{millivolts}" if millivolts > 0 else "0"
+
+
+def vin_offset(folder):
+    try:
+        names = os.listdir(folder)
+    except OSError as error:
+        raise RawError(f"cannot list {folder}: {error.strerror}") from None
+    found = [match for match in map(OFFSET_FILE.match, names) if match]
+    offsets = sorted({int(match.group(1)) for match in found})
+    for millivolts in offsets:
+        for name in (f"vin_offset_{millivolts}mv.raw", f"vin_offset_{millivolts}mv_op.raw"):
+            if name not in names:
+                raise RawError(f"{name} missing")
+    missing = [value for value in (0, -OFFSET_JUDGED_MV, OFFSET_JUDGED_MV) if value not in offsets]
+    if missing:
+        raise CheckError(f"no response at {', '.join(f'{value:+d}' for value in missing)} mV")
+
+    fits, levels = {}, {}
+    for millivolts in offsets:
+        name = f"vin_offset_{millivolts}mv.raw"
+        try:
+            fits[millivolts] = bandpass(*_ac(folder, name, "vin", "vout"))
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        plot = _plot(folder, f"vin_offset_{millivolts}mv_op.raw")
+        try:
+            vref = _real(plot, "vref")[0]
+            levels[millivolts] = {label: 1000.0 * (_real(plot, node)[0] - vref) for label, node in OFFSET_NODES.items()}
+        except (RawError, MeasureError) as error:
+            raise type(error)(f"vin_offset_{millivolts}mv_op.raw: {error}") from None
+    _peak_in_range(fits[0], "vin_offset_0mv.raw")
+
+    figures = {}
+    centre = fits[0]["fc"]
+    for millivolts in offsets:
+        label = _offset_label(millivolts)
+        fit = fits[millivolts]
+        figures[f"fc_mhz_{label}"] = fit["fc"] / 1e6
+        figures[f"fc_shift_pct_{label}"] = 100.0 * (fit["fc"] / centre - 1.0)
+        figures[f"q_{label}"] = fit["q"]
+        figures[f"gain_db_{label}"] = fit["gain_db"]
+        for node, level in levels[millivolts].items():
+            figures[f"{node}_mv_{label}"] = level
+
+    # Q's window is symmetric about 2, so the value farther from 2 decides
+    judged = [value for value in offsets if 0 < abs(value) <= OFFSET_JUDGED_MV]
+    figures["fc_shift_50mv_pct"] = max(abs(figures[f"fc_shift_pct_{_offset_label(value)}"]) for value in judged)
+    q_values = [fits[value]["q"] for value in judged]
+    figures["q_50mv_min"] = min(q_values)
+    figures["q_50mv_max"] = max(q_values)
+    figures["q_50mv_worst"] = max(q_values, key=lambda q: abs(q - 2.0))
+    return figures
+
+
 BENCHES = {"tune": tune, "integ": integ, "near5": near5, "hd3": hd3, "typ": typ, "znode": znode,
-           "off": off, "skew": skew}
+           "off": off, "skew": skew, "vin_offset": vin_offset}
 
 
 # COMMAND LINE

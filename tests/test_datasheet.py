@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -115,6 +116,63 @@ def test_repeated_figure_is_an_error(records):
         Figures(load(records)["figures"])
 
 
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ss_hot,")) + "\n",
+     "offset_mv is not increasing for {'corner': 'ss_hot'}"),
+    (lambda text: text.replace("tt,8,0,0,3,5,0,", "tt,8,0,0,3,5,0.1,"), "shift at VREF is not 0 at tt"),
+    (lambda text: text.replace("ff_hot,7,0,", "ff_hot,6,0,"), "more than one code at ff_hot"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("tt,8,0,")) + "\n",
+     "tt needs a level at VREF"),
+    (lambda text: text.replace("ss_cold,10,-50,", "ss_cold,10,50,"), "offset_mv is not increasing"),
+])
+def test_load_checks_the_offset_steps(records, change, message):
+    rewrite(records / "vin_offset.csv", change)
+    with pytest.raises(RecordError, match=re.escape(message)):
+        load(records)
+
+
+def test_load_needs_one_drive_row_a_corner(records):
+    rewrite(records / "zout.csv", lambda text: text.replace("ff_cold,5,", "ff_hot,5,"))
+    with pytest.raises(RecordError, match="zout.csv: no single row at ff_cold"):
+        load(records)
+
+
+# INPUT COMMON-MODE RANGE
+
+def limits():
+    rows, _ = datasheet.configuration("signoff/abalune.toml")
+    return rows
+
+
+def test_common_mode_range(records):
+    offset = load(records)["vin_offset"]
+    assert datasheet.common_mode_range(offset, limits()) == (-50, 100)
+    assert datasheet.pin_level(offset, -50) == -47.7
+    assert datasheet.pin_level(offset, 100) == 95.3
+    assert datasheet.pin_level(offset, 0) == 0.0
+
+
+@pytest.mark.parametrize("change, expected", [
+    (lambda text: text.replace("ff_hot,7,100,95.4,-96,4.89,0.3,2.14,", "ff_hot,7,100,95.4,-96,4.89,0.3,2.41,"),
+     (-50, 50)),
+    (lambda text: text.replace("ss_hot,13,50,48.1,-45,4.97,-0.6,", "ss_hot,13,50,48.1,-45,4.97,-5.1,"), (-50, 0)),
+    (lambda text: text.replace("ff_cold,5,-100,-95.4,95,5.2,6.1,", "ff_cold,5,-100,-95.4,95,5.2,4.9,"),
+     (-100, 100)),
+    (lambda text: text.replace("ss_cold,10,-50,-48.1,52,5.18,1.3,1.91,", "ss_cold,10,-50,-48.1,52,5.18,1.3,1.59,"),
+     (0, 100)),
+])
+def test_common_mode_range_stops_at_the_first_miss(records, change, expected):
+    rewrite(records / "vin_offset.csv", change)
+    assert datasheet.common_mode_range(load(records)["vin_offset"], limits()) == expected
+
+
+def test_common_mode_range_needs_the_rows(records):
+    rows = limits()
+    del rows["vin_offset_q"]
+    with pytest.raises(RecordError, match="vin_offset_q"):
+        datasheet.common_mode_range(load(records)["vin_offset"], rows)
+
+
 # ELECTRICAL CHARACTERISTICS
 
 def test_characteristics_spread_and_typical_only(records):
@@ -145,7 +203,7 @@ def test_main_writes_the_data_sheet(records, tmp_path):
     assert "commit 1234abc" in text
     assert sorted(path.name for path in (out / "datasheet").iterdir()) == [
         "burst.png", "hd3_level.png", "integ_bode.png", "noise.png", "power_code.png", "psrr.png",
-        "startup_vref.png", "tuning.png"]
+        "startup_vref.png", "tuning.png", "vin_offset.png"]
 
 
 def test_main_fails_without_a_record(records, tmp_path, capsys):
@@ -165,8 +223,61 @@ def test_power_down_section_takes_the_spread_of_each_row(records, tmp_path):
     assert "| -0.157 | -0.0850 | dB |" in text
 
 
+def test_input_range_and_output_drive_in_the_text(records, tmp_path):
+    out = tmp_path / "doc"
+    assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 0
+    text = (out / "datasheet.md").read_text()
+    assert "| VIN's DC level, VIN - VREF | -48 to +95 mV about VREF (see Input common-mode range) |" in text
+    assert "for source levels from -50 to +100 mV" in text
+    assert "| -100 | +4.0%, 2.04 | +3.2%, 1.93 | +1.8%, 1.94 | +6.1%, 2.20 | +4.0%, 2.17 |" in text
+    assert "in parallel with 14.9 kOhm or more to VREF" in text
+    assert "| ss_hot | 13 | 1153 | 2346 | 786 | -107 | 1.91 | 14.9 |" in text
+    assert "the worst being ss_hot" in text
+
+
+def test_no_input_range_when_the_first_step_misses(records, tmp_path):
+    rewrite(records / "vin_offset.csv",
+            lambda text: text.replace("tt,8,50,48,-46,4.98,-0.5,", "tt,8,50,48,-46,4.98,-5.5,"))
+    out = tmp_path / "doc"
+    assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 0
+    text = (out / "datasheet.md").read_text()
+    assert "| VIN's DC level, VIN - VREF | none: fc or Q leaves its window" in text
+    assert "no input common-mode range to state" in text
+
+
 def test_power_down_section_fails_on_a_missing_corner(records, tmp_path, capsys):
     rewrite(records / "signoff_values.csv", lambda text: text.replace("wakeup,ff_cold,1.3,us,schematic\n", ""))
     out = tmp_path / "doc"
     assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 1
     assert "wakeup" in capsys.readouterr().err
+
+
+# RECORDS FROM A RUN
+
+def test_drive_records_from_printed_figures(tmp_path):
+    import datasheet_runs
+
+    out, data = tmp_path / "drive", tmp_path / "data"
+    data.mkdir()
+    for corner in datasheet.CORNERS:
+        folder = out / "spec" / "vin_offset" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("code = 8\n")
+        lines = []
+        for label, level in (("m50", -48.0), ("0", 0.0), ("p100", 96.0), ("p50", 48.0)):
+            lines += [f"fc_mhz_{label} = 5", f"fc_shift_pct_{label} = {0.02 * level:g}", f"q_{label} = 2",
+                      f"gain_db_{label} = 6", f"vin_mv_{label} = {level:g}", f"lp_mv_{label} = {-level:g}"]
+        (folder / "post.log").write_text("\n".join(lines + ["fc_shift_50mv_pct = 1"]) + "\n")
+        folder = out / "spec" / "zout" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("code = 8\n" + "".join(
+            f"{name} = {index + 1}\n" for index, name in enumerate(datasheet_runs.ZOUT_FIGURES)))
+    datasheet_runs.vin_offset_record(out, data, "1234abc")
+    datasheet_runs.zout_record(out, data, "1234abc")
+
+    offset = read_record(data / "vin_offset.csv", "vin_offset")
+    assert offset.column("offset_mv", corner="ss_hot") == [-50, 0, 50, 100]
+    assert offset.column("fc_shift_pct", corner="tt") == [-0.96, 0.0, 0.96, 1.92]
+    assert offset.run == "bench vin_offset at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 1234abc"
+    drive = read_record(data / "zout.csv", "zout")
+    assert drive.select(corner="ff_hot")[0]["rload_1db_kohm"] == 7.0

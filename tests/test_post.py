@@ -429,6 +429,101 @@ def test_settle_ac_file(tmp_path, raw_writer, post):
     check_failure(post("skew", tmp_path), "transient")
 
 
+# VIN OFFSET
+
+OFFSETS_MV = (0, -50, 50, -100, 100, -200, 200)
+
+
+def write_vin_offset(folder, writer, centres=None, qs=None, gains=None, offsets=OFFSETS_MV, op_nodes=None):
+    centres = centres or {}
+    qs = qs or {}
+    gains = gains or {}
+    freq = np.logspace(6, np.log10(25e6), 281)
+    for millivolts in offsets:
+        h = band_pass(freq, centres.get(millivolts, 5e6), q=qs.get(millivolts, 2.0),
+                      gain=gains.get(millivolts, 2.0))
+        writer(folder / f"vin_offset_{millivolts}mv.raw", [ac_plot(h, freq)])
+        levels = {"v(vdd)": 3.3, "v(vin)": 1.65 + 0.96e-3 * millivolts, "v(vref)": 1.65,
+                  "v(xdut.bp)": 1.651, "v(xdut.lp)": 1.65 - 1e-3 * millivolts, "v(vout)": 2.425}
+        if op_nodes is not None:
+            levels = {name: value for name, value in levels.items() if name in op_nodes}
+        writer(folder / f"vin_offset_{millivolts}mv_op.raw",
+               [("Operating Point", {name: np.array([value]) for name, value in levels.items()})])
+
+
+def offset_names(offsets=(-200, -100, -50, 0, 50, 100, 200)):
+    names = []
+    for millivolts in offsets:
+        label = f"m{-millivolts}" if millivolts < 0 else f"p{millivolts}" if millivolts > 0 else "0"
+        names += [f"fc_mhz_{label}", f"fc_shift_pct_{label}", f"q_{label}", f"gain_db_{label}",
+                  f"vin_mv_{label}", f"bp_mv_{label}", f"lp_mv_{label}", f"vout_mv_{label}"]
+    return names + ["fc_shift_50mv_pct", "q_50mv_min", "q_50mv_max", "q_50mv_worst"]
+
+
+def test_vin_offset(tmp_path, raw_writer, post, parse_figures):
+    centres = {-200: 5.6e6, -100: 5.2e6, -50: 5.075e6, 50: 4.975e6, 100: 5.02e6, 200: 5.35e6}
+    qs = {-50: 2.01, 50: 1.97, 200: 2.2}
+    write_vin_offset(tmp_path, raw_writer, centres=centres, qs=qs, gains={200: 2.5})
+    result = post("vin_offset", tmp_path, spawn=True)
+    check_output(result, offset_names())
+    values = parse_figures(result.stdout)
+    assert values["fc_mhz_0"] == pytest.approx(5.0, rel=1e-3)
+    assert values["fc_shift_pct_0"] == 0.0
+    assert values["fc_shift_pct_m200"] == pytest.approx(12.0, abs=0.1)
+    assert values["fc_shift_pct_p50"] == pytest.approx(-0.5, abs=0.1)
+    assert values["fc_shift_50mv_pct"] == pytest.approx(1.5, abs=0.1)
+    assert values["q_p200"] == pytest.approx(2.2, rel=1e-2)
+    assert values["gain_db_p200"] == pytest.approx(7.959, abs=0.01)
+    assert values["q_50mv_min"] == pytest.approx(1.97, rel=1e-2)
+    assert values["q_50mv_max"] == pytest.approx(2.01, rel=1e-2)
+    assert values["q_50mv_worst"] == values["q_50mv_min"]
+    assert values["vin_mv_m100"] == pytest.approx(-96.0, abs=1e-6)
+    assert values["lp_mv_p200"] == pytest.approx(-200.0, abs=1e-6)
+    assert values["vout_mv_0"] == pytest.approx(775.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("q_minus, q_plus, worst", [(1.5, 2.1, 1.5), (1.9, 2.5, 2.5), (2.3, 1.8, 2.3)])
+def test_vin_offset_q_farther_from_two(tmp_path, raw_writer, post, parse_figures, q_minus, q_plus, worst):
+    write_vin_offset(tmp_path, raw_writer, qs={-50: q_minus, 50: q_plus})
+    values = parse_figures(post("vin_offset", tmp_path).stdout)
+    assert values["q_50mv_worst"] == pytest.approx(worst, rel=1e-2)
+
+
+def test_vin_offset_judged_points_only(tmp_path, raw_writer, post, parse_figures):
+    write_vin_offset(tmp_path, raw_writer, offsets=(0, -50, 50))
+    result = post("vin_offset", tmp_path)
+    check_output(result, offset_names((-50, 0, 50)))
+    assert parse_figures(result.stdout)["fc_shift_50mv_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("missing", [0, -50, 50])
+def test_vin_offset_missing_level(tmp_path, raw_writer, post, missing):
+    write_vin_offset(tmp_path, raw_writer)
+    (tmp_path / f"vin_offset_{missing}mv.raw").unlink()
+    check_failure(post("vin_offset", tmp_path), f"vin_offset_{missing}mv.raw missing")
+    (tmp_path / f"vin_offset_{missing}mv_op.raw").unlink()
+    check_failure(post("vin_offset", tmp_path), f"no response at {missing:+d} mV")
+
+
+def test_vin_offset_peak_gain_at_vref_only(tmp_path, raw_writer, post):
+    write_vin_offset(tmp_path, raw_writer, gains={200: 3.5, -200: 3.5})
+    check_output(post("vin_offset", tmp_path), offset_names())
+    write_vin_offset(tmp_path, raw_writer, gains={0: 3.5})
+    check_failure(post("vin_offset", tmp_path), "vin_offset_0mv.raw: peak gain")
+
+
+def test_vin_offset_missing_node(tmp_path, raw_writer, post):
+    write_vin_offset(tmp_path, raw_writer, op_nodes=("v(vin)", "v(vref)", "v(xdut.bp)", "v(vout)"))
+    check_failure(post("vin_offset", tmp_path, spawn=True), "vin_offset_-200mv_op.raw")
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "truncated", "garbled", "two plots"])
+def test_vin_offset_broken_file(tmp_path, raw_writer, post, damage):
+    write_vin_offset(tmp_path, raw_writer)
+    break_file(tmp_path / "vin_offset_100mv.raw", damage)
+    check_failure(post("vin_offset", tmp_path, spawn=damage == "truncated"), "vin_offset_100mv.raw")
+
+
 # COMMAND LINE
 
 def test_folder_from_environment(tmp_path, raw_writer, post):
@@ -444,6 +539,7 @@ def test_unknown_bench(tmp_path, post):
     check_failure(post("nokit", tmp_path, spawn=True), "usage")
 
 
-@pytest.mark.parametrize("bench", ["tune", "integ", "near5", "hd3", "typ", "znode", "off", "skew"])
+@pytest.mark.parametrize("bench", ["tune", "integ", "near5", "hd3", "typ", "znode", "off", "skew",
+                                   "vin_offset"])
 def test_empty_folder(tmp_path, post, bench):
     check_failure(post(bench, tmp_path))
