@@ -33,7 +33,7 @@ V(BP)/V(VIN) = (s/(Rx C)) / (s^2 + s/(2 Rx C) + 1/(Rx C)^2), so f0 = 1/(2 pi Rx 
 | VREF | analog input | common level of the conveyors, VDD/2 from the host through a decoupled low impedance |
 | IREF | current input | 10 uA reference current into the pin |
 | CODE4..CODE0 | digital input | static CMOS levels at VDD. Code 0 powers the filter down, codes 1 to 31 tune it |
-| VIN | analog input | from the transducer, biased to VREF inside through R_B (about 25 kOhm) |
+| VIN | analog input | from the transducer, biased to VREF inside through R_B (about 25 kOhm), DC level within the input common-mode range |
 | VOUT | analog output | source follower, about 0.8 V above VREF, for loads up to 2 pF |
 
 ## Absolute maximum ratings
@@ -55,10 +55,11 @@ The 3.6 V maximum is the top of the supply range that this filter is specified f
 | Supply VDD | 3.0 to 3.6 V, 3.3 V typical |
 | Temperature | 0 to 85 C, 27 C typical |
 | VREF | VDD/2, with VDD's ripple at f0 18 dB below the supply rejection (see Supply rejection) |
+| VIN's DC level, VIN - VREF | -48 to +95 mV about VREF (see Input common-mode range) |
 | VDD rise from 0 V | 10 us or slower |
 | VREF source as benched | 100 Ohm, with 10 nF at the pin |
 | IREF | 10 uA |
-| Load on VOUT | up to 2 pF |
+| Load on VOUT | up to 2 pF, in parallel with 14.9 kOhm or more to VREF for at most 1 dB of loss at 5 MHz (see Output drive) |
 | Code | 1 to 31, code 8 for 5 MHz at tt |
 
 The sign-off corners combine process, supply and temperature as follows. Resistors, MIM capacitors and bipolars follow the process corner (wcs with ss, bcs with ff).
@@ -108,6 +109,7 @@ Min and max are taken over the five corners and typ is the tt corner. Rows that 
 
 Source: spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit c4855d9.
 
+Rows of the configuration with no figure in that run: vin_offset_fc, vin_offset_q.
 
 Rows judged over mismatch, from the same run:
 
@@ -259,6 +261,43 @@ Power is VDD times the supply current, the 10 uA IREF included, from a 2 us tran
 | 31 | 1.05 | 3.48 | 3.87 | 12.4 | 13.5 |
 
 Source: bench power_code at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit b13ead1 (whole filter).
+
+### Input common-mode range
+
+![vin_offset](datasheet/vin_offset.png)
+
+VIN is DC-coupled to P1's Y, and R_B holds it at VREF only while the host leaves its DC level free. A host that holds VIN away from VREF drives (VIN - VREF)/Rx of DC current through P1's X. LP moves by about as much in the opposite direction, so that P3 cancels that current, and the conveyors then run away from their quiescent point, with their class AB cells above I_SS. The bench finds the code nearest 5 MHz once with VIN's source at VREF, then steps the DC level of the 1 kOhm source and measures fc, Q and the centre gain at each step. The curves plot the centre frequency's shift from its value at VREF and Q against VIN - VREF at the pin, which is about 4% smaller than the source's step across the 1 kOhm and R_B. The dotted lines mark VIN at the source's +-50 mV that the rows judge, 5% and Q from 1.6 to 2.4.
+
+| Source level from VREF (mV) | tt: shift, Q | ss_cold: shift, Q | ss_hot: shift, Q | ff_cold: shift, Q | ff_hot: shift, Q |
+|---|---|---|---|---|---|
+| -200 | +12.0%, 2.15 | +8.1%, 1.99 | +3.0%, 1.94 | +19.9%, 2.43 | +11.7%, 2.31 |
+| -100 | +4.0%, 2.04 | +3.2%, 1.93 | +1.8%, 1.94 | +6.1%, 2.20 | +4.0%, 2.17 |
+| -50 | +1.5%, 2.00 | +1.3%, 1.91 | +0.8%, 1.93 | +2.0%, 2.13 | +1.5%, 2.13 |
+| +50 | -0.5%, 1.98 | -0.5%, 1.90 | -0.6%, 1.92 | +0.1%, 2.12 | -0.5%, 2.11 |
+| +100 | +0.3%, 2.00 | +0.0%, 1.91 | -0.8%, 1.92 | +2.4%, 2.18 | +0.3%, 2.14 |
+| +200 | +6.6%, 2.11 | +4.2%, 1.97 | +0.0%, 1.93 | +14.9%, 2.39 | +6.4%, 2.27 |
+
+Source: bench vin_offset at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 7fd9158 (whole filter). Codes: tt 8, ss_cold 10, ss_hot 13, ff_cold 5, ff_hot 7. At VREF the centre lies at 4.87 to 5.11 MHz.
+
+Over +-50 mV the centre frequency moves by at most 2.0% and Q stays within 1.90 to 2.13 (rows vin_offset_fc and vin_offset_q). The centre frequency stays within 5% of its value at VREF and Q within 1.6 to 2.4 at every corner for source levels from -50 to +100 mV, which is the input common-mode range: VIN - VREF from -48 to +95 mV at the pin. The source is stepped at -200, -100, -50, +50, +100, +200 mV, so each edge of the range is a step, and the true edge lies between it and the next step out. The centre frequency moves faster for VIN below VREF. The host must hold VIN's DC level within this range of VREF.
+
+The input stays DC-coupled. A coupling capacitor ahead of P1's Y, with a resistor to VREF, would need about 70 pF, twelve times one integrating MIM, and would take the DC gain of the low-pass response at LP to 0.
+
+### Output drive
+
+VOUT is the source of sfbuf's PMOS follower MF, fed from VDD by 100 uA of I_B. A resistive load to VREF takes (VOUT - VREF)/R of I_B away from MF, because VOUT sits 659 to 861 mV above VREF. MF's transconductance falls with its current, so the output resistance rises with the load and the gain falls faster than the unloaded output resistance suggests. The bench sets the code nearest 5 MHz and keeps the 2 pF load throughout. The output resistance is the real part of VOUT's impedance at 5 MHz from an AC current into VOUT, with the 2 pF, and the 10 kOhm where it is fitted, taken back out. The gain loss is that of VOUT/VIN at 5 MHz against the unloaded gain, and the least load is found by bisection in the load's logarithm to 0.2%.
+
+| Corner | Code | Output resistance at 5 MHz (Ohm) | Same, into 10 kOhm to VREF (Ohm) | VOUT - VREF, unloaded (mV) | DC shift of VOUT into 10 kOhm (mV) | Gain loss into 10 kOhm at 5 MHz (dB) | Least load to VREF for 1 dB of loss (kOhm) |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 1016 | 2029 | 775 | -93.8 | 1.68 | 13.6 |
+| ss_cold | 10 | 995 | 2332 | 861 | -108 | 1.93 | 14.2 |
+| ss_hot | 13 | 1153 | 2346 | 786 | -107 | 1.91 | 14.9 |
+| ff_cold | 5 | 948 | 1764 | 733 | -81.1 | 1.47 | 12.7 |
+| ff_hot | 7 | 1099 | 1859 | 659 | -80.5 | 1.53 | 13.4 |
+
+Source: bench zout at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 7fd9158 (whole filter).
+
+A load to VREF of 14.9 kOhm or more in parallel with the 2 pF keeps the gain loss at 5 MHz within 1 dB at every corner, the worst being ss_hot. A host that needs a heavier load must buffer VOUT.
 
 ## Start-up with VREF leading VDD
 
