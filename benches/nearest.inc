@@ -1,16 +1,28 @@
 * CODE NEAREST 5 MHZ
-* f0 rises with the code, so two neighbouring codes whose peaks lie either side of 5 MHz
-* decide it. The first run is at code 8, and each further run goes to the code that the
-* square-root law of I_SS = (code + 0.75) x 1 uA predicts from the measured peak nearest
-* 5 MHz, kept between the codes already measured either side. Each peak is placed by a
-* parabola through its three highest points in dB over log frequency, and the measured code
-* whose peak lies nearest 5 MHz in log frequency wins.
+* Or nearest the frequency in nearest_target, where a bench sets it. f0 rises with the code,
+* so two neighbouring codes whose peaks lie either side of the target decide it. Each run
+* goes to the code that the square-root law of I_SS = (code + 0.75) x 1 uA predicts, first
+* from 5 MHz at code 8 and then from the measured peak nearest the target, kept between the
+* codes already measured either side. Each peak is placed by a parabola through its three
+* highest points in dB over log frequency, and the measured code whose peak lies nearest
+* the target in log frequency wins.
 let target = log10(5e6)
+if $?nearest_target
+  let target = log10($nearest_target)
+end
+let sweep_low = 0.3 * 10 ^ target
+let sweep_high = 3 * 10 ^ target
 let peak_by_code = vector(33)
 let measured = vector(33) * 0
 let bracket_low = 0
 let bracket_high = 32
-let trial_code = 8
+let trial_code = floor(8.75 * 10 ^ (2 * (target - log10(5e6))) - 0.25)
+if trial_code < 1
+  let trial_code = 1
+end
+if trial_code > 31
+  let trial_code = 31
+end
 let nearest_code = 0
 let search_runs = 0
 let searching = 1
@@ -18,7 +30,7 @@ while searching
   alterparam code = $&trial_code
   reset
   save vin vout
-  ac dec 100 1.5meg 15meg
+  ac dec 100 $&sweep_low $&sweep_high
   let gain = db(v(vout) / v(vin))
   let logf = log10(real(frequency))
   let points = length(gain)
@@ -65,7 +77,7 @@ while searching
   end
 
   * NEXT CODE
-  * A bracket end of 0 or 32 stands for no code measured on that side, so code 1 above 5 MHz
+  * A bracket end of 0 or 32 stands for no code measured on that side, so code 1 above the target
   * or code 31 below it closes the bracket. A bracket still open after four runs is reported
   * rather than guessed.
   if bracket_high - bracket_low <= 1 or nearest_code = 0
@@ -87,6 +99,6 @@ while searching
   end
 end
 if nearest_code = 0
-  echo "Error: no code found near 5 MHz"
+  echo "Error: no code found near the target"
 end
 echo "code = $&nearest_code"
