@@ -10,7 +10,7 @@ rsource source in 1k
 
 * BIAS
 * SNKIN and SNKBP sit on their nodes as in the filter, and SNKLP, with no LP here, on VDD.
-xbias vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib in out vdd vdd bmirror
+xbias vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib in out vdd vdd 0 hold holdb bmirror
 
 * quiet ring supply as in the filter
 xrq vdd 0 vq ringq

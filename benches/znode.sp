@@ -14,7 +14,7 @@ vhlp lp 0 dc {vdd/2} ac 1 90
 vrefbp vrefbp 0 {vdd/2}
 vreflp vreflp 0 {vdd/2}
 
-xbias vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib snkin bp lp vdd bmirror
+xbias vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib snkin bp lp vdd 0 hold holdb bmirror
 rsnkin vin snkin 1
 xrq vdd 0 vq ringq
 xbp vdd 0 vin bp vrefbp iss1 iss4 code4 code3 code2 code1 code0 vq integ
@@ -28,7 +28,7 @@ cload vout 0 2p
 * lone negres with its bank on each node type, driven at N, for the admittance at f0
 vtbp tbp 0 dc {vdd/2} ac 1
 vtlp tlp 0 dc {vdd/2} ac 1
-xbias2 vdd 0 iref code4 code3 code2 code1 code0 tiss1 tiss2 tiss3 tiss4 tiss5 tib tsnk1 tsnk2 tsnk3 vdd bmirror
+xbias2 vdd 0 iref code4 code3 code2 code1 code0 tiss1 tiss2 tiss3 tiss4 tiss5 tib tsnk1 tsnk2 tsnk3 vdd 0 thold tholdb bmirror
 xtnbp vdd 0 tbp txbp tiss4 vq negres
 xtkbp txbp vref 0 code4 code3 code2 code1 code0 r0bank_bp
 xtnlp vdd 0 tlp txlp tiss5 vq negres

@@ -500,3 +500,134 @@ C {devices/lab_pin.sym} 3660 150 0 1 {name=l91 lab=IBS}
 C {devices/lab_pin.sym} 3600 100 0 0 {name=l92 lab=PDB}
 C {devices/lab_pin.sym} 3690 100 0 1 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 40 -420 0 1 {name=l94 lab=PDB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -540 0 0 {name=MCS w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4920 -570 0 1 {name=lw1 lab=VDD}
+C {devices/lab_pin.sym} 4880 -540 0 0 {name=lw2 lab=PDB}
+C {devices/lab_pin.sym} 4920 -510 0 1 {name=lw3 lab=SUM}
+C {devices/lab_pin.sym} 4920 -540 0 1 {name=lw4 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -300 0 0 {name=MBP w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5120 -330 0 1 {name=lw5 lab=SUM}
+C {devices/lab_pin.sym} 5080 -300 0 0 {name=lw6 lab=PDB}
+C {devices/lab_pin.sym} 5120 -270 0 1 {name=lw7 lab=LBS}
+C {devices/lab_pin.sym} 5120 -300 0 1 {name=lw8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -160 0 0 {name=MBS w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5120 -190 0 1 {name=lw9 lab=LBS}
+C {devices/lab_pin.sym} 5080 -160 0 0 {name=lw10 lab=BOOST}
+C {devices/lab_pin.sym} 5120 -130 0 1 {name=lw11 lab=LB}
+C {devices/lab_pin.sym} 5120 -160 0 1 {name=lw12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -20 0 0 {name=MBA w=12u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5120 -50 0 1 {name=lw13 lab=LB}
+C {devices/lab_pin.sym} 5080 -20 0 0 {name=lw14 lab=IREF}
+C {devices/lab_pin.sym} 5120 10 0 1 {name=lw15 lab=VSS}
+C {devices/lab_pin.sym} 5120 -20 0 1 {name=lw16 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5350 -540 0 0 {name=MTP w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5370 -570 0 1 {name=lw17 lab=VDD}
+C {devices/lab_pin.sym} 5330 -540 0 0 {name=lw18 lab=PDB}
+C {devices/lab_pin.sym} 5370 -510 0 1 {name=lw19 lab=TIMER}
+C {devices/lab_pin.sym} 5370 -540 0 1 {name=lw20 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5350 -300 0 0 {name=MTS w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5370 -330 0 1 {name=lw21 lab=TIMER}
+C {devices/lab_pin.sym} 5330 -300 0 0 {name=lw22 lab=PDB}
+C {devices/lab_pin.sym} 5370 -270 0 1 {name=lw23 lab=LW}
+C {devices/lab_pin.sym} 5370 -300 0 1 {name=lw24 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5350 -160 0 0 {name=MTA w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5370 -190 0 1 {name=lw25 lab=LW}
+C {devices/lab_pin.sym} 5330 -160 0 0 {name=lw26 lab=IREF}
+C {devices/lab_pin.sym} 5370 -130 0 1 {name=lw27 lab=MIDW}
+C {devices/lab_pin.sym} 5370 -160 0 1 {name=lw28 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5350 -20 0 0 {name=MTB w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5370 -50 0 1 {name=lw29 lab=MIDW}
+C {devices/lab_pin.sym} 5330 -20 0 0 {name=lw30 lab=IREF}
+C {devices/lab_pin.sym} 5370 10 0 1 {name=lw31 lab=VSS}
+C {devices/lab_pin.sym} 5370 -20 0 1 {name=lw32 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5350 120 0 0 {name=MTC w=10u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5370 90 0 1 {name=lw33 lab=VSS}
+C {devices/lab_pin.sym} 5330 120 0 0 {name=lw34 lab=TIMER}
+C {devices/lab_pin.sym} 5370 150 0 1 {name=lw35 lab=VSS}
+C {devices/lab_pin.sym} 5370 120 0 1 {name=lw36 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -540 0 0 {name=MG1P w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5620 -570 0 1 {name=lw37 lab=VDD}
+C {devices/lab_pin.sym} 5580 -540 0 0 {name=lw38 lab=TIMER}
+C {devices/lab_pin.sym} 5620 -510 0 1 {name=lw39 lab=BOOSTB}
+C {devices/lab_pin.sym} 5620 -540 0 1 {name=lw40 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -420 0 0 {name=MG1N w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5620 -450 0 1 {name=lw41 lab=BOOSTB}
+C {devices/lab_pin.sym} 5580 -420 0 0 {name=lw42 lab=TIMER}
+C {devices/lab_pin.sym} 5620 -390 0 1 {name=lw43 lab=VSS}
+C {devices/lab_pin.sym} 5620 -420 0 1 {name=lw44 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -540 0 0 {name=MG2P w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5820 -570 0 1 {name=lw45 lab=VDD}
+C {devices/lab_pin.sym} 5780 -540 0 0 {name=lw46 lab=BOOSTB}
+C {devices/lab_pin.sym} 5820 -510 0 1 {name=lw47 lab=BOOST}
+C {devices/lab_pin.sym} 5820 -540 0 1 {name=lw48 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 -420 0 0 {name=MG2N w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5820 -450 0 1 {name=lw49 lab=BOOST}
+C {devices/lab_pin.sym} 5780 -420 0 0 {name=lw50 lab=BOOSTB}
+C {devices/lab_pin.sym} 5820 -390 0 1 {name=lw51 lab=VSS}
+C {devices/lab_pin.sym} 5820 -420 0 1 {name=lw52 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -220 0 0 {name=MQ1P w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5620 -250 0 1 {name=lw53 lab=VDD}
+C {devices/lab_pin.sym} 5580 -220 0 0 {name=lw54 lab=TIMER}
+C {devices/lab_pin.sym} 5620 -190 0 1 {name=lw55 lab=HOLDB}
+C {devices/lab_pin.sym} 5620 -220 0 1 {name=lw56 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -100 0 0 {name=MQ1N w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5620 -130 0 1 {name=lw57 lab=HOLDB}
+C {devices/lab_pin.sym} 5580 -100 0 0 {name=lw58 lab=TIMER}
+C {devices/lab_pin.sym} 5620 -70 0 1 {name=lw59 lab=VSS}
+C {devices/lab_pin.sym} 5620 -100 0 1 {name=lw60 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -220 0 0 {name=MQ2P w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5820 -250 0 1 {name=lw61 lab=VDD}
+C {devices/lab_pin.sym} 5780 -220 0 0 {name=lw62 lab=HOLDB}
+C {devices/lab_pin.sym} 5820 -190 0 1 {name=lw63 lab=HOLD}
+C {devices/lab_pin.sym} 5820 -220 0 1 {name=lw64 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 -100 0 0 {name=MQ2N w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5820 -130 0 1 {name=lw65 lab=HOLD}
+C {devices/lab_pin.sym} 5780 -100 0 0 {name=lw66 lab=HOLDB}
+C {devices/lab_pin.sym} 5820 -70 0 1 {name=lw67 lab=VSS}
+C {devices/lab_pin.sym} 5820 -100 0 1 {name=lw68 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -100 0 0 {name=MZ1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6020 -130 0 1 {name=lw69 lab=ISS1}
+C {devices/lab_pin.sym} 5980 -100 0 0 {name=lw70 lab=PD}
+C {devices/lab_pin.sym} 6020 -70 0 1 {name=lw71 lab=VSS}
+C {devices/lab_pin.sym} 6020 -100 0 1 {name=lw72 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6120 -100 0 0 {name=MZ2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6140 -130 0 1 {name=lw73 lab=ISS2}
+C {devices/lab_pin.sym} 6100 -100 0 0 {name=lw74 lab=PD}
+C {devices/lab_pin.sym} 6140 -70 0 1 {name=lw75 lab=VSS}
+C {devices/lab_pin.sym} 6140 -100 0 1 {name=lw76 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6240 -100 0 0 {name=MZ3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6260 -130 0 1 {name=lw77 lab=ISS3}
+C {devices/lab_pin.sym} 6220 -100 0 0 {name=lw78 lab=PD}
+C {devices/lab_pin.sym} 6260 -70 0 1 {name=lw79 lab=VSS}
+C {devices/lab_pin.sym} 6260 -100 0 1 {name=lw80 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6360 -100 0 0 {name=MZ4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6380 -130 0 1 {name=lw81 lab=ISS4}
+C {devices/lab_pin.sym} 6340 -100 0 0 {name=lw82 lab=PD}
+C {devices/lab_pin.sym} 6380 -70 0 1 {name=lw83 lab=VSS}
+C {devices/lab_pin.sym} 6380 -100 0 1 {name=lw84 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6480 -100 0 0 {name=MZ5 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6500 -130 0 1 {name=lw85 lab=ISS5}
+C {devices/lab_pin.sym} 6460 -100 0 0 {name=lw86 lab=PD}
+C {devices/lab_pin.sym} 6500 -70 0 1 {name=lw87 lab=VSS}
+C {devices/lab_pin.sym} 6500 -100 0 1 {name=lw88 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6600 -100 0 0 {name=MZD w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6620 -130 0 1 {name=lw89 lab=SD}
+C {devices/lab_pin.sym} 6580 -100 0 0 {name=lw90 lab=PD}
+C {devices/lab_pin.sym} 6620 -70 0 1 {name=lw91 lab=VSS}
+C {devices/lab_pin.sym} 6620 -100 0 1 {name=lw92 lab=VSS}
+C {devices/ipin.sym} 5900 -700 0 0 {name=p19 lab=PD}
+C {devices/opin.sym} 5900 -660 0 0 {name=p20 lab=HOLD}
+C {devices/opin.sym} 5900 -620 0 0 {name=p21 lab=HOLDB}
+C {devices/lab_pin.sym} 5900 -700 0 1 {name=lw93 lab=PD}
+C {devices/lab_pin.sym} 5900 -660 0 0 {name=lw94 lab=HOLD}
+C {devices/lab_pin.sym} 5900 -620 0 0 {name=lw95 lab=HOLDB}
+T {wake-up: in power-down MCS clamps SUM to VDD, so the copies stop at once,
+and MTP charges TIMER. When PDB rises, one unit leg (MTA, MTB) discharges TIMER's
+0.3 pF (MTC) in about 0.5 us. While TIMER is above about 2.3 V (MG1, a high threshold)
+MBA adds about 24 uA to SUM, so SUM, the conveyors' ISS and P9 with its 7 pF bypass
+slew on 26 to 56 uA. HOLD stays up until TIMER falls under about 1.4 V (MQ1), so the
+hold switches keep BP and LP at VREF while the boosted bias relaxes to its code.
+MBA's current need not match, so it is a short device off the IREF gate. MZ1-MZ5 and MZD hold the
+copies' diodes and the sink diode at VSS in power-down, so the supply current
+falls under 1 uA within a few us instead of as 1/t. Every branch here carries
+current only while TIMER falls.} 4880 200 0 0 0.25 0.25 {}

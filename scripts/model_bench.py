@@ -305,7 +305,7 @@ def model_card(name, module, card):
 # bmirror at every code, each I_SS copy into the ISS diode of a conveyor as in the filter
 
 BIAS = """
-xb vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib snkin snkbp snklp vdd bmirror
+xb vdd 0 iref code4 code3 code2 code1 code0 iss1 iss2 iss3 iss4 iss5 ib snkin snkbp snklp vdd 0 hold holdb bmirror
 vs1 iss1 d1 0
 vs2 iss2 d2 0
 vs3 iss3 d3 0

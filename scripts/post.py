@@ -24,7 +24,8 @@ HD3_CYCLES = 10
 PEAK_GAIN_DB = (3.0, 9.0)
 HD3_PP_MV = (180.0, 220.0)
 TUNE_CODES = (1, 2, 8, 18, 31)
-WAKE_STEP = 20e-9
+WAKE_STEP = 3e-6
+WAKE_TONES = (("low", 2.5e6), ("mid", 5e6), ("top", 7.5e6))
 SKEW_STEP = 1.5e-6
 OFFSET_FILE = re.compile(r"^vin_offset_(-?\d+)mv(_op)?\.raw$")
 OFFSET_JUDGED_MV = 50
@@ -164,12 +165,13 @@ def znode(folder):
 
 
 def off(folder):
-    t, (high, low) = _traces(folder, "off.raw", ("vhigh", "vlow"))
-    wake_high = _per_node("off.raw", "vhigh", settling_time, t, high, WAKE_STEP, F0)
-    wake_low = _per_node("off.raw", "vlow", settling_time, t, low, WAKE_STEP, F0)
-    return {"wakeup_us": max(wake_high, wake_low) * 1e6,
-            "wake_high_us": wake_high * 1e6,
-            "wake_low_us": wake_low * 1e6}
+    # the code nearest 2.5 MHz, the code nearest 5 MHz and code 31, each under its own tone
+    times = {}
+    for label, tone in WAKE_TONES:
+        name = f"off_{label}.raw"
+        t, (wake,) = _traces(folder, name, ("vwake",))
+        times[label] = _per_node(name, "vwake", settling_time, t, wake, WAKE_STEP, tone) * 1e6
+    return {"wakeup_us": times["mid"], "wakeup_low_us": times["low"], "wakeup_top_us": times["top"]}
 
 
 def skew(folder):

@@ -3,12 +3,12 @@
 .subckt abalune VDD VSS VIN VOUT VREF IREF CODE4 CODE3 CODE2 CODE1 CODE0
 
 * bias: I_SS copies for P1, P3, N and the two negres, I_B, DC sinks
-xbias VDD VSS IREF CODE4 CODE3 CODE2 CODE1 CODE0 ISS1 ISS2 ISS3 ISS4 ISS5 IB VIN BP LP PDB bmirror
+xbias VDD VSS IREF CODE4 CODE3 CODE2 CODE1 CODE0 ISS1 ISS2 ISS3 ISS4 ISS5 IB VIN BP LP PDB PD HOLD HOLDB bmirror
 
 * power-down at code 0: deglitched detect, BP and LP held at VREF, VOUT parked at VSS
 xzero VDD VSS CODE4 CODE3 CODE2 CODE1 CODE0 PD PDB czdet
-xhbp BP VREF PD PDB VDD VSS pdswitch
-xhlp LP VREF PD PDB VDD VSS pdswitch
+xhbp BP VREF HOLD HOLDB VDD VSS pdswitch
+xhlp LP VREF HOLD HOLDB VDD VSS pdswitch
 
 * quiet supply of the isolated wells' rings: VDD through 200 kOhm and 5 pF
 xrq VDD VSS VQ ringq

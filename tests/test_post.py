@@ -299,17 +299,22 @@ def settle_axis(stop):
     return np.append(t[t < stop - 0.1e-9], stop)
 
 
-def waking(t, tau, rail):
-    """Output leaving a rail at 20 ns with tau / 4 while the tone's envelope rises with tau."""
-    elapsed = np.clip(t - 20e-9, 0.0, None)
+WAKE_AT = 3e-6
+WAKE_TONES = {"low": 2.5e6, "mid": 5e6, "top": 7.5e6}
+
+
+def waking(t, tau, rail, tone=F0):
+    """Output leaving a rail at 3 us with tau / 4 while the tone's envelope rises with tau."""
+    elapsed = np.clip(t - WAKE_AT, 0.0, None)
     fade = np.exp(-elapsed / tau)
-    return 0.9 + (rail - 0.9) * fade ** 4 + (1.0 - fade) * 0.1 * np.sin(2.0 * np.pi * F0 * elapsed)
+    return 0.9 + (rail - 0.9) * fade ** 4 + (1.0 - fade) * 0.1 * np.sin(2.0 * np.pi * tone * elapsed)
 
 
-def write_off(folder, writer, tau_high, tau_low, stop=5e-6, names=("v(vhigh)", "v(vlow)")):
+def write_off(folder, writer, taus, stop=8e-6, name="v(vwake)"):
     t = settle_axis(stop)
-    vectors = {"time": t, names[0]: waking(t, tau_high, 3.3), names[1]: waking(t, tau_low, 0.0)}
-    writer(folder / "off.raw", [("Transient Analysis", {name: vectors[name] for name in ("time", *names)})])
+    for label, tone in WAKE_TONES.items():
+        vectors = {"time": t, name: waking(t, taus[label], 0.0, tone)}
+        writer(folder / f"off_{label}.raw", [("Transient Analysis", vectors)])
 
 
 def bumped(t, db):
@@ -323,41 +328,40 @@ def write_skew(folder, writer, clean_db, skew_db, stop=3e-6, names=("v(vclean)",
     writer(folder / "skew.raw", [("Transient Analysis", vectors)])
 
 
-def check_wake(value, tau):
+def check_wake(value, tau, tone=F0):
     # the level falls within 1 dB of the swing before the envelope does
     crossing = ONE_DB_TAUS * tau
-    assert crossing * 1e6 - 0.02 <= value <= (crossing + 1.1 * PERIOD) * 1e6
+    assert crossing * 1e6 - 0.02 <= value <= (crossing + 1.1 / tone) * 1e6
 
 
-@pytest.mark.parametrize("tau_high, tau_low", [(150e-9, 400e-9), (400e-9, 150e-9), (250e-9, 250e-9)])
-def test_off(tmp_path, raw_writer, post, parse_figures, tau_high, tau_low):
-    write_off(tmp_path, raw_writer, tau_high, tau_low)
-    result = post("off", tmp_path, spawn=tau_high == 150e-9)
-    check_output(result, ["wakeup_us", "wake_high_us", "wake_low_us"])
+@pytest.mark.parametrize("taus", [{"low": 400e-9, "mid": 150e-9, "top": 100e-9},
+                                  {"low": 150e-9, "mid": 400e-9, "top": 250e-9},
+                                  {"low": 250e-9, "mid": 250e-9, "top": 500e-9}])
+def test_off(tmp_path, raw_writer, post, parse_figures, taus):
+    write_off(tmp_path, raw_writer, taus)
+    result = post("off", tmp_path, spawn=taus["mid"] == 150e-9)
+    check_output(result, ["wakeup_us", "wakeup_low_us", "wakeup_top_us"])
     values = parse_figures(result.stdout)
-    check_wake(values["wake_high_us"], tau_high)
-    check_wake(values["wake_low_us"], tau_low)
-    assert values["wakeup_us"] == max(values["wake_high_us"], values["wake_low_us"])
-    check_wake(values["wakeup_us"], max(tau_high, tau_low))
+    check_wake(values["wakeup_us"], taus["mid"], WAKE_TONES["mid"])
+    check_wake(values["wakeup_low_us"], taus["low"], WAKE_TONES["low"])
+    check_wake(values["wakeup_top_us"], taus["top"], WAKE_TONES["top"])
 
 
-def test_off_names_without_v(tmp_path, raw_writer, post, parse_figures):
-    # bare names in the other order: vhigh holds the 400 ns wake
-    write_off(tmp_path, raw_writer, 150e-9, 400e-9, names=("vlow", "vhigh"))
+def test_off_name_without_v(tmp_path, raw_writer, post, parse_figures):
+    write_off(tmp_path, raw_writer, {"low": 400e-9, "mid": 150e-9, "top": 150e-9}, name="vwake")
     values = parse_figures(post("off", tmp_path).stdout)
-    check_wake(values["wake_high_us"], 400e-9)
-    check_wake(values["wake_low_us"], 150e-9)
+    check_wake(values["wakeup_low_us"], 400e-9, WAKE_TONES["low"])
 
 
 def test_off_never_wakes(tmp_path, raw_writer, post):
-    # the low copy beats with a 5.5 MHz oscillation of its own to the end
-    t = settle_axis(5e-6)
-    vlow = waking(t, 150e-9, 0.0) + 0.03 * np.sin(2.0 * np.pi * 5.5e6 * t)
-    raw_writer(tmp_path / "off.raw", [("Transient Analysis", {"time": t, "v(vhigh)": waking(t, 150e-9, 3.3),
-                                                              "v(vlow)": vlow})])
-    check_failure(post("off", tmp_path), "v(vlow): not settled")
-    write_off(tmp_path, raw_writer, 1e-3, 150e-9)
-    check_failure(post("off", tmp_path), "v(vhigh): no output")
+    # the low code beats with an oscillation of its own to the end
+    write_off(tmp_path, raw_writer, {"low": 150e-9, "mid": 150e-9, "top": 150e-9})
+    t = settle_axis(8e-6)
+    beating = waking(t, 150e-9, 0.0, 2.5e6) + 0.03 * np.sin(2.0 * np.pi * 2.8e6 * t)
+    raw_writer(tmp_path / "off_low.raw", [("Transient Analysis", {"time": t, "v(vwake)": beating})])
+    check_failure(post("off", tmp_path), "off_low.raw, v(vwake): not settled")
+    write_off(tmp_path, raw_writer, {"low": 150e-9, "mid": 1e-3, "top": 150e-9})
+    check_failure(post("off", tmp_path), "off_mid.raw, v(vwake): no output")
 
 
 @pytest.mark.parametrize("clean_db, skew_db", [(1.0, 4.0), (4.0, 1.0), (-2.0, 5.0)])
@@ -379,45 +383,48 @@ def test_skew_names_without_v(tmp_path, raw_writer, post, parse_figures):
     assert values["skew_excess_db"] == pytest.approx(-3.0, abs=0.1)
 
 
-@pytest.mark.parametrize("bench, missing",
-                         [("off", "vhigh"), ("off", "vlow"), ("skew", "vclean"), ("skew", "vskew")])
+SETTLE_FILES = {"off": "off_mid.raw", "skew": "skew.raw"}
+SETTLE_TAUS = {"low": 150e-9, "mid": 150e-9, "top": 150e-9}
+
+
+@pytest.mark.parametrize("bench, missing", [("off", "vwake"), ("skew", "vclean"), ("skew", "vskew")])
 def test_settle_missing_vector(tmp_path, raw_writer, post, bench, missing):
-    write_off(tmp_path, raw_writer, 150e-9, 150e-9)
+    write_off(tmp_path, raw_writer, SETTLE_TAUS)
     write_skew(tmp_path, raw_writer, 1.0, 1.0)
-    path = tmp_path / f"{bench}.raw"
+    path = tmp_path / SETTLE_FILES[bench]
     plot = read(path)[0]
     raw_writer(path, [("Transient Analysis", {name: plot.vectors[name] for name in plot.names
                                               if name != f"v({missing})"})])
-    check_failure(post(bench, tmp_path, spawn=missing == "vlow"), missing)
+    check_failure(post(bench, tmp_path, spawn=missing == "vwake"), missing)
 
 
 @pytest.mark.parametrize("bench", ["off", "skew"])
 @pytest.mark.parametrize("damage", ["missing", "empty", "truncated", "garbled", "two plots"])
 def test_settle_broken_file(tmp_path, raw_writer, post, bench, damage):
-    write_off(tmp_path, raw_writer, 150e-9, 150e-9)
+    write_off(tmp_path, raw_writer, SETTLE_TAUS)
     write_skew(tmp_path, raw_writer, 1.0, 1.0)
-    break_file(tmp_path / f"{bench}.raw", damage)
-    check_failure(post(bench, tmp_path, spawn=damage in ("truncated", "garbled")), f"{bench}.raw")
+    break_file(tmp_path / SETTLE_FILES[bench], damage)
+    check_failure(post(bench, tmp_path, spawn=damage in ("truncated", "garbled")), SETTLE_FILES[bench])
 
 
-@pytest.mark.parametrize("bench, stop", [("off", 1.2e-6), ("skew", 2.6e-6)])
+@pytest.mark.parametrize("bench, stop", [("off", 4.2e-6), ("skew", 2.6e-6)])
 def test_settle_record_too_short(tmp_path, raw_writer, post, bench, stop):
-    write_off(tmp_path, raw_writer, 50e-9, 50e-9, stop=stop)
+    write_off(tmp_path, raw_writer, {"low": 50e-9, "mid": 50e-9, "top": 50e-9}, stop=stop)
     write_skew(tmp_path, raw_writer, 1.0, 1.0, stop=stop)
     check_failure(post(bench, tmp_path, spawn=bench == "off"), "too short")
 
 
 @pytest.mark.parametrize("bench", ["off", "skew"])
 def test_settle_bad_time_and_samples(tmp_path, raw_writer, post, bench):
-    write_off(tmp_path, raw_writer, 150e-9, 150e-9)
+    write_off(tmp_path, raw_writer, SETTLE_TAUS)
     write_skew(tmp_path, raw_writer, 1.0, 1.0)
-    path = tmp_path / f"{bench}.raw"
+    path = tmp_path / SETTLE_FILES[bench]
     vectors = read(path)[0].vectors
     vectors["time"][2000] = vectors["time"][1999]
     raw_writer(path, [("Transient Analysis", vectors)])
     check_failure(post(bench, tmp_path), "increasing")
     vectors["time"][2000] = vectors["time"][2001]
-    name = list(vectors)[2]
+    name = list(vectors)[-1]
     vectors[name][1500] = np.nan
     raw_writer(path, [("Transient Analysis", vectors)])
     check_failure(post(bench, tmp_path), "not finite")
