@@ -3,6 +3,7 @@ Abalune power-down: supply current after the step to code 0, and wake-up at thre
 .param code=8
 .param tone=0
 .param ftone=5meg
+.param twake=3u
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
@@ -40,7 +41,7 @@ cload vout 0 2p
 
 * WAKE-UP
 * Another copy, with its own VREF, IREF and code lines, starts at the code, steps to code 0 at
-* 5 ns and wakes at 3 us under a tone at ftone. Its operating point is taken at the code,
+* 5 ns and wakes at twake under a tone at ftone. Its operating point is taken at the code,
 * because in power-down almost every bias node carries no current and the operating point
 * does not converge at every corner.
 .subckt wakerig vdd host vout
@@ -51,11 +52,11 @@ iref host iref 10u
 rir host iref 10meg
 vsource source 0 dc {vdd/2} sin({vdd/2} {tone} {ftone} 0 0 0)
 rsource source vin 1k
-vcode0 code0src 0 pwl(0 {vdd*bit0} 5n {vdd*bit0} 6n 0 3u 0 3.0005u {vdd*bit0})
-vcode1 code1src 0 pwl(0 {vdd*bit1} 5n {vdd*bit1} 6n 0 3u 0 3.0005u {vdd*bit1})
-vcode2 code2src 0 pwl(0 {vdd*bit2} 5n {vdd*bit2} 6n 0 3u 0 3.0005u {vdd*bit2})
-vcode3 code3src 0 pwl(0 {vdd*bit3} 5n {vdd*bit3} 6n 0 3u 0 3.0005u {vdd*bit3})
-vcode4 code4src 0 pwl(0 {vdd*bit4} 5n {vdd*bit4} 6n 0 3u 0 3.0005u {vdd*bit4})
+vcode0 code0src 0 pwl(0 {vdd*bit0} 5n {vdd*bit0} 6n 0 {twake} 0 {twake+0.5n} {vdd*bit0})
+vcode1 code1src 0 pwl(0 {vdd*bit1} 5n {vdd*bit1} 6n 0 {twake} 0 {twake+0.5n} {vdd*bit1})
+vcode2 code2src 0 pwl(0 {vdd*bit2} 5n {vdd*bit2} 6n 0 {twake} 0 {twake+0.5n} {vdd*bit2})
+vcode3 code3src 0 pwl(0 {vdd*bit3} 5n {vdd*bit3} 6n 0 {twake} 0 {twake+0.5n} {vdd*bit3})
+vcode4 code4src 0 pwl(0 {vdd*bit4} 5n {vdd*bit4} 6n 0 {twake} 0 {twake+0.5n} {vdd*bit4})
 rcode0 code0src code0 1k
 rcode1 code1src code1 1k
 rcode2 code2src code2 1k
@@ -113,11 +114,17 @@ while index < 3
 end
 
 * SUPPLY CURRENT 5 TO 6 US AFTER THE STEP TO CODE 0
+* The wake-up copy stays in power-down here, because its step stalls this coarser time step.
 alterparam code = $&mid_code
 alterparam tone = 0
+alterparam twake = 20u
 reset
 save vdd#branch xdut.pd
 tran 10n 7u 0 50n
+let tran_end = time[length(time) - 1]
+if tran_end < 6.99e-6
+  echo "Error: the off-current transient stopped at $&tran_end s"
+end
 let pd_delay_ns = -1
 meas tran pd_rise when v(xdut.pd)=1.5 rise=1
 let pd_delay_ns = 1e9 * (pd_rise - 1u)

@@ -669,26 +669,33 @@ def document(records, figures, rows, corners):
         "VOUT at VSS. Two transmission gates hold BP and LP at VREF, so no node of the filter is left to "
         "drift. The code legs are open at code 0, so the I_SS copies and the DC sinks carry no current. "
         "The reference diode keeps carrying the 10 uA that the host forces into IREF, which is the host's "
-        "own current and is not counted below. Any bit that rises releases PD within a few ns, and the "
-        "filter wakes up as its bias chain settles.")
+        "own current and is not counted below. In power-down MCS holds bmirror's SUM at VDD and MZ1 to MZ5 "
+        "and MZD hold the copies' diodes and the sink diode at VSS, so the supply current falls within a few "
+        "us. Any bit that rises releases PD within a few ns. For about 0.3 us a boost of about 24 uA into "
+        "SUM then slews the bias chain, the conveyors' P9 bypasses included, and the hold on BP and LP stays "
+        "until about 0.6 us, so the integrators start from VREF with their bias close to the code's.")
     add("")
     pd_low, pd_typ, pd_high = span("off", "pd_delay_ns", 3)
     off_low, off_high = row_span("off_current")
     wake_low, wake_high = row_span("wakeup")
+    wake_low_low, wake_low_high = row_span("wakeup_low")
+    wake_top_low, wake_top_high = row_span("wakeup_top")
     skew_low, skew_high = row_span("skew_step")
     add(table(["Parameter", "Min", "Max", "Unit"], [
-        ["VDD current 90 to 100 us after the step to code 0", off_low, off_high, "uA"],
-        ["Wake-up to within 1 dB of the steady output, BP and LP started at either rail", wake_low, wake_high, "us"],
+        ["VDD current 5 to 6 us after the step to code 0", off_low, off_high, "uA"],
+        ["Wake-up to within 1 dB of the steady output, code nearest 2.5 MHz", wake_low_low, wake_low_high, "us"],
+        ["Wake-up to within 1 dB of the steady output, code nearest 5 MHz", wake_low, wake_high, "us"],
+        ["Wake-up to within 1 dB of the steady output, code 31", wake_top_low, wake_top_high, "us"],
         ["Delay from code 00000 to PD at 1.5 V", pd_low, pd_high, "ns"],
         ["Largest output excursion of a code step skewed 5 ns through 00000, over a clean step's",
          skew_low, skew_high, "dB"],
     ]))
     add("")
-    add("The supply current still falls as 1/t at 100 us, because bias nodes that lose their current "
-        "discharge through subthreshold conduction, so the figure bounds the settled current from above. "
-        "Wake-up is measured under a 5 MHz tone from a 1 kOhm source at the code nearest 5 MHz, with the "
-        f"windowed peak-to-peak output, from BP and LP set at VDD and at VSS. Source of the first, second "
-        f"and fourth rows: {values.run}. Source of the delay: {fig.record.run} ({WHOLE}).")
+    add("Wake-up is measured under a tone from a 1 kOhm source at 2.5 MHz, 5 MHz and 7.5 MHz for the three "
+        "codes, with the windowed peak-to-peak output, after 3 us of power-down that starts from the code. "
+        "BP and LP are then held at VREF. A start with BP and LP at a rail was not simulated, because with "
+        "the clamps the operating point in power-down does not converge at every corner. Source of every "
+        f"row but the delay: {values.run}. Source of the delay: {fig.record.run} ({WHOLE}).")
     add("")
 
     add("## Curves")

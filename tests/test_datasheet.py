@@ -218,7 +218,8 @@ def test_power_down_section_takes_the_spread_of_each_row(records, tmp_path):
     out = tmp_path / "doc"
     assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 0
     text = (out / "datasheet.md").read_text()
-    assert "| VDD current 90 to 100 us after the step to code 0 | 0.0690 | 0.138 | uA |" in text
+    assert "| VDD current 5 to 6 us after the step to code 0 | 0.0690 | 0.138 | uA |" in text
+    assert "| Wake-up to within 1 dB of the steady output, code nearest 2.5 MHz | 1.04 | 1.64 | us |" in text
     assert "| Delay from code 00000 to PD at 1.5 V | 76.2 | 129 | ns |" in text
     assert "| -0.157 | -0.0850 | dB |" in text
 
