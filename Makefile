@@ -13,7 +13,7 @@ space := $(empty) $(empty)
 
 # xschem runs that start together can fail, so netlists are made one at a time
 .NOTPARALLEL:
-.PHONY: venv netlist drawn clean test device-range typ bode mc crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet datasheet-runs
+.PHONY: venv netlist drawn clean test device-range typ bode mc yield crossings phase-sweep layout lvs pex picture model-check model-sweep model-curves datasheet datasheet-runs
 .DELETE_ON_ERROR:
 
 # ENVIRONMENT
@@ -95,6 +95,13 @@ SEED ?= 1
 SAMPLES ?= 30
 mc: venv netlist drawn
 	$(PYTHON) scripts/mc.py --samples $(SAMPLES) --seed $(SEED) --jobs $(JOBS)
+
+# Code-map rows over many samples of three seeds that CI does not use (CI's is seed 0)
+YIELD_SEEDS ?= 2,3,5
+YIELD_SAMPLES ?= 100
+yield: venv netlist drawn
+	$(PYTHON) scripts/code_yield.py --seeds $(YIELD_SEEDS) --samples $(YIELD_SAMPLES) --jobs $(JOBS) \
+		--record doc/data/yield.csv
 
 # integ's phase error at codes 1 to 31 and the five corners
 phase-sweep: venv netlist drawn
