@@ -94,7 +94,6 @@ The offset legs straighten the code map, because moderate inversion alone leaves
 MLH is on for every code but 0 (its five parallel switches make the OR), and MLT adds about 0.5 unit from code 2 up.
 Their sum sets code 2 at 2.505 MHz, so its mismatch spread (2.3% sigma) sits in the middle of the 5% window. MLH is
 narrow, so that code 1 (bit 0 and MLH) stays at 1.51 uA and under 2.5 MHz at the fast cold corner with mismatch.
-Both are narrow, and give 2 to 3% less current than their width ratio.
 At code 0 every code leg is open, so MPD and its copies carry no current. MIS opens I_B too (PDB from the code-zero
 detect), and only MR keeps the host's IREF.} 40 360 0 0 0.3 0.3 {}
 N 40 -640 1600 -640 {}

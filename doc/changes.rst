@@ -30,9 +30,9 @@ Bias
   1.235 b0 + 2 b1 + 4 b2 + 8 b3 + 15.75 b4 + 0.79 uA from code 2 up and 1.51 uA at code 1.
   This brings codes 2, 8 and 18 to 2.51, 5.02 and 7.64 MHz at typical with code 31 at
   7.78 MHz at the slow hot corner, while code 1 stays under 2.5 MHz at the fast cold corner
-  and every code step stays above 0.95%. The offsets centre code 2, whose mismatch spread
-  is the widest, and the bit-4 weight brings code 18 down without taking current from
-  code 31.
+  and the model's least code step stays at 0.95% or more. The offsets centre code 2, whose
+  mismatch spread is the widest, and the bit-4 weight brings code 18 down without taking
+  current from code 31.
 - The code legs are 8 um x 16 um unit fingers and the conveyors' bias mirrors use L = 4 um,
   for matching. The loop and output mirrors keep L = 1 um for speed.
 
