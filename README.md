@@ -18,7 +18,7 @@ original.
 
 ```
             +------------------ bmirror ------------------+
- IREF ----->| 10 uA -> I_SS 1.5 to 31.8 uA, five copies    |--> I_B, DC sinks
+ IREF ----->| 10 uA -> (code + 0.75) x 1 uA, five I_SS copies |--> I_B, DC sinks
  CODE4..0 ->|                                              |
             +----------------------------------------------+
                  | I_SS             | I_SS            | I_SS
