@@ -24,7 +24,7 @@ so signoff also judges the mean and three sigma of each seed against the same li
 `scripts/code_yield.py` reads every sample's figures from the run folders, counts the samples
 outside each row's limits (a sample that printed no figure counts as a miss) and writes them
 all to `doc/data/yield.csv`. One tune run takes about 3 s of CPU, and the 915 runs of `make
-yield JOBS=3` took 19 to 20 min of wall time and 45 to 49 min of CPU time.
+yield JOBS=3` took 19 min of wall time and 45 min of CPU time.
 
 Every sample is drawn afresh for each seed, so a count below is a count of parts. With 300
 samples, a row with no miss has a rate under 1% at 95% confidence.
@@ -49,8 +49,8 @@ The spread is common to the whole map. Over the tt samples, the logarithms of f1
 and f31 correlate by 0.94 to 1.00, and their sigma falls with I_SS (2.9% at code 1, 2.3% at
 code 2, 1.45% at code 8, 1.1% at code 18, 0.9% at code 31). Mismatch between the legs would
 give codes 2, 8 and 18 independent errors, because each code uses other legs, and the legs'
-own mismatch is near 0.5% at code 1. The spread is the conveyors' own, which grows as their
-loops move towards weak inversion at low current. The legs can move the centre of each code
+own mismatch is near 0.5% at code 1. The spread is the conveyors' own (their output mirrors and loops,
+the failure record "Code map under mismatch"), and it grows as their current falls. The legs can move the centre of each code
 but not this spread, so code 2 keeps a floor of about 2.8% misses even when centred exactly
 (5% is 2.2 sigma on either side).
 
