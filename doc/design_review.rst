@@ -412,3 +412,94 @@ rejection) were taken up in the release after it. Status is that of the signoff 
 Also noted at that review and checked here: the off-current transient runs 100 us after the
 step to code 0 and measures over its last 10 us, and a code step skewed by 5 ns through
 00000 does not fire the power-down switches (project row ``skew_step``).
+
+
+Review of the release repairs, and of the plan for the modes
+------------------------------------------------------------
+
+The release with the power-down was run from fresh clones and at mismatch sets, duty cycles,
+power-on cases and loads that CI does not use (G1 to G6), and the plan for the modes was read
+by hand calculation (H1 to H5). Status is that of the work tree of this release; the figures
+are from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - G1
+     - The typical code map passes CI's seed by chance, and the README's one part in a
+       hundred was not measured.
+     - claim wrong
+     - A yield run of 300 samples over seeds 2, 3 and 5 (``make yield``). Three weightings of
+       the legs were tried; the best meets every design row but moves code 2 to where CI's own
+       samples miss, and none removes the spread, which is the conveyors' own.
+     - ``doc/yield.md``: typ_f2_mc misses 5.0% of parts, typ_f18_mc 0.33%, the others none;
+       ``doc/failures/code-map-yield.md``. Measured, not mended.
+   * - G2
+     - VIN's DC level is an unstated condition.
+     - risk
+     - The input common-mode range is stated from a bench that steps the source's DC level.
+     - Project rows ``vin_offset_fc`` and ``vin_offset_q`` at five corners; the data sheet's
+       Input common-mode range (VREF - 48 mV to VREF + 95 mV at the pin). Met.
+   * - G3
+     - The output's drive is not stated.
+     - risk
+     - ``benches/zout.sp`` in ``make datasheet-runs``.
+     - The data sheet's Output drive: about 1 kOhm at 5 MHz, 14.9 kOhm or more to VREF for
+       1 dB of loss. Stated.
+   * - G4
+     - Wake-up at low codes misses 2 us.
+     - weak figure
+     - A boost of about 24 uA into bmirror's SUM for about 0.3 us after PDB rises, and the
+       hold on BP and LP kept for about 0.6 us, both timed by a capacitor that one unit leg
+       discharges (``doc/failures/wake-up.md``).
+     - Project rows ``wakeup_low`` (code nearest 2.5 MHz), ``wakeup`` and ``wakeup_top``
+       (code 31) at five corners; fault ``wake_boost_off``. Met.
+   * - G5
+     - The wake-up bench does not start from the rails that its row names.
+     - claim overstated
+     - The rows now name the state that 3 us of power-down leaves (BP and LP at VREF). With
+       the clamps of G6 the operating point in power-down does not converge at ss_cold, so the
+       bench starts at the code and powers down first.
+     - The rows' wording. A start with BP and LP at a rail is not simulated
+       (``wakeup-rails`` in ``signoff/pending``). Open.
+   * - G6
+     - The off current is slow to fall.
+     - weak figure
+     - MCS holds SUM at VDD, and MZ1 to MZ5 and MZD hold the copies' diodes and the sink
+       diode at VSS, in power-down.
+     - ``off_current`` now 5 to 6 us after the step, at five corners. Met. The current
+       against time for the data sheet is not built (``off-curve`` in ``signoff/pending``).
+   * - H1
+     - The benches' checks assume the band-pass output at Q = 2.
+     - blocks the modes
+     - Open, with the modes.
+     - None yet.
+   * - H2
+     - Q = 4 cannot hold +-20% as budgeted.
+     - risk
+     - Open, with the modes.
+     - None yet.
+   * - H3
+     - Wake-up and supply rejection scale with Q.
+     - risk
+     - The bias chain now settles under the boost before the hold ends; the rows at Q = 4
+       come with the modes.
+     - None yet.
+   * - H4
+     - A coupling capacitor ahead of P1's Y contradicts the LP output.
+     - design
+     - The input stays DC-coupled, with a stated common-mode range (G2).
+     - The data sheet's Input common-mode range. Closed for the band-pass output.
+   * - H5
+     - The new rows push CI past its CPU budget.
+     - risk
+     - The code search brackets the code from the square-root law in 2 to 4 AC runs
+       (``doc/nearest.md``), and the off bench ends 6 us after the step in place of 100 us.
+     - The README's CPU time of the last whole run. CPU seconds a bench are not given yet.
+       Partly met.

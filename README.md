@@ -147,21 +147,31 @@ Code 0 powers the filter down. The code-zero detect `czdet` is a ratioed NOR who
 charges a 0.2 pF MOS capacitor, so PD rises 76 to 129 ns after the code reads 00000 and
 falls within a few ns of any bit rising; a code step whose bits pass through 00000 for a few
 ns does not fire it. PD opens bmirror's I_B reference, clamps sfbuf's bias off and parks
-VOUT at VSS, and two transmission gates (`pdswitch`) hold BP and LP at VREF. The code legs
-stop the I_SS copies and the DC sinks. The reference diode keeps carrying the 10 uA that the
-host forces into IREF.
+VOUT at VSS. In bmirror, MCS holds SUM at VDD and MZ1 to MZ5 and MZD hold the copies' diodes
+and the sink diode at VSS, so the bias chain stops at once rather than decaying as 1/t. Two
+transmission gates (`pdswitch`) hold BP and LP at VREF. The reference diode keeps carrying
+the 10 uA that the host forces into IREF.
+
+On waking, a timer in bmirror (a 0.3 pF MOS capacitor that one unit leg discharges after PDB
+rises) gives a boost of about 24 uA into SUM for about 0.3 us, so SUM, each conveyor's ISS
+diode and P9 with its 7 pF bypass slew together, and keeps the hold on BP and LP (HOLD) for
+about 0.6 us, so the integrators start from VREF once their bias is close to the code's.
+`doc/failures/wake-up.md` gives the attempts.
 
 | Figure | Min | Max | Limit |
 |---|---|---|---|
-| VDD current 90 to 100 us after the step to code 0, IREF apart | 0.080 uA | 0.153 uA | at most 1 uA |
-| Wake-up to within 1 dB of the steady output, BP and LP from either rail | 1.16 us | 1.52 us | at most 2 us |
+| VDD current 5 to 6 us after the step to code 0, IREF apart | OFFMIN uA | OFFMAX uA | at most 1 uA |
+| Wake-up to within 1 dB, code nearest 2.5 MHz, 2.5 MHz tone | WLMIN us | WLMAX us | at most 2 us |
+| Wake-up to within 1 dB, code nearest 5 MHz, 5 MHz tone | WMMIN us | WMMAX us | at most 2 us |
+| Wake-up to within 1 dB, code 31, 7.5 MHz tone | WTMIN us | WTMAX us | at most 2 us |
 | Delay from code 00000 to PD | 76 ns | 129 ns | |
 
-The first two rows are the `off` bench in the run named under Results, the delay is from
-`make datasheet-runs` at commit 158c477. The current still falls as 1/t at 100 us, because
-bias nodes that lose their current discharge by subthreshold conduction, so it bounds the
-settled figure from above. The detect's load draws 1.5 to 3.3 uA while the code is not 0 (an
-operating point of czdet alone at ss_hot, tt and ff_cold, commit afcf7e8).
+The first four rows are the `off` bench in the run named under Results, the delay is from
+`make datasheet-runs` at commit 158c477. Each wake-up starts at the code, powers down for
+3 us and wakes with BP and LP held at VREF. A start with BP and LP at a rail is not
+simulated, because with the clamps the operating point in power-down does not converge at
+ss_cold; it stands in `signoff/pending`. The detect's load draws 1.5 to 3.3 uA while the code
+is not 0 (an operating point of czdet alone at ss_hot, tt and ff_cold, commit afcf7e8).
 
 ## Drawn core
 
@@ -261,8 +271,9 @@ a 31-code transistor sweep at tt, ff_cold and ss_hot, and `make model-curves` wr
 model's curve at the five corners for the data sheet. `make bode BLOCK=integ CORNER=ss
 TEMP=0` prints G0, the unity-gain frequency, the phase there and the band within 5 deg of -90
 for codes 2, 8 and 18. The longer runs outside CI are `make mc` (every bench over 30
-fixed-seed samples, `SEED` and `SAMPLES` to change them), `make crossings` and `make
-phase-sweep`; `scripts/plot_curves.py` draws the curves (run it with `.venv/bin/python3`). `make
+fixed-seed samples, `SEED` and `SAMPLES` to change them), `make crossings`, `make
+phase-sweep`, `make yield` (the code map over 300 samples of three seeds, `doc/yield.md`)
+and `make nearest` (the bracketed code search against the full one, `doc/nearest.md`); `scripts/plot_curves.py` draws the curves (run it with `.venv/bin/python3`). `make
 datasheet-runs` runs the benches of `runs/datasheet.toml` and writes their records in
 `doc/data`, and `make datasheet` draws `doc/datasheet.md` and its curves from those records
 alone. `make netlist` builds the leaf netlists into `build/` from the schematics in
