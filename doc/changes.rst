@@ -80,6 +80,15 @@ Power-down
   already stop I_SS and the DC sinks at code 0. The reference diode keeps carrying the IREF
   that the host forces in.
 
+Wake-up and power-down clamps
+-----------------------------
+
+- In power-down bmirror holds SUM at VDD (MCS) and the copies' diodes and the sink diode at
+  VSS (MZ1 to MZ5, MZD), so the current falls under 1 uA within a few us.
+- On waking, a timer that one unit leg discharges gives a boost of about 24 uA into SUM for
+  about 0.3 us and keeps the hold on BP and LP for about 0.6 us. The hold switches take HOLD
+  and HOLDB from bmirror, not PD and PDB.
+
 Supply rejection
 ----------------
 
