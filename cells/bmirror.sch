@@ -515,7 +515,7 @@ C {devices/lab_pin.sym} 5120 -190 0 1 {name=lw9 lab=LBS}
 C {devices/lab_pin.sym} 5080 -160 0 0 {name=lw10 lab=BOOST}
 C {devices/lab_pin.sym} 5120 -130 0 1 {name=lw11 lab=LB}
 C {devices/lab_pin.sym} 5120 -160 0 1 {name=lw12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -20 0 0 {name=MBA w=12u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -20 0 0 {name=MBA w=12u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5120 -50 0 1 {name=lw13 lab=LB}
 C {devices/lab_pin.sym} 5080 -20 0 0 {name=lw14 lab=IREF}
 C {devices/lab_pin.sym} 5120 10 0 1 {name=lw15 lab=VSS}
