@@ -8,8 +8,8 @@ T {reference diode,
 ten unit fingers
 for 10 uA, two 8 um
 halves in series} 250 175 0 0 0.25 0.25 {}
-T {bit 0 leg, one
-unit finger, 1 uA,
+T {bit 0 leg, 1.235
+units, 9.88 um,
 stacked as MR} 440 205 0 0 0.25 0.25 {}
 T {bit 0 switch in
 series with ML0} 440 -105 0 0 0.25 0.25 {}
@@ -28,13 +28,14 @@ unit fingers, 8 uA,
 stacked as MR} 1220 205 0 0 0.25 0.25 {}
 T {bit 3 switch in
 series with ML3} 1220 -105 0 0 0.25 0.25 {}
-T {bit 4 leg, 16
-unit fingers, 16 uA,
+T {bit 4 leg, 15.75
+units, 16 fingers
+of 7.875 um,
 stacked as MR} 1480 205 0 0 0.25 0.25 {}
 T {bit 4 switch in
 series with ML4} 1480 -105 0 0 0.25 0.25 {}
-T {half a unit finger,
-0.5 uA whenever the
+T {2.25 um, about
+0.28 uA whenever the
 filter is on,
 stacked as MR} 1780 205 0 0 0.25 0.25 {}
 T {bit 0 enables MLH} 1760 -105 0 0 0.25 0.25 {}
@@ -42,8 +43,8 @@ T {bit 1 enables MLH} 2040 -105 0 0 0.25 0.25 {}
 T {bit 2 enables MLH} 2320 -105 0 0 0.25 0.25 {}
 T {bit 3 enables MLH} 2600 -105 0 0 0.25 0.25 {}
 T {bit 4 enables MLH} 2880 -105 0 0 0.25 0.25 {}
-T {0.25 of a unit finger,
-0.25 uA more from
+T {4.1 um, about
+0.5 uA more from
 code 2 up,
 stacked as MR} 3180 205 0 0 0.25 0.25 {}
 T {bit 1 enables MLT} 3160 -105 0 0 0.25 0.25 {}
@@ -80,14 +81,19 @@ and its negres} 4720 205 0 0 0.25 0.25 {}
 T {fixed 10 uA I_B
 for sfbuf,
 stacked as MR} 3540 205 0 0 0.25 0.25 {}
-T {IREF (10 uA) sets the unit leg at 1 uA. The code legs sum into the PMOS diode MPD, so I_SS = (code + 0.75) x 1 uA
-for codes 2 to 31 and 1.5 uA at code 1, copied five times. The legs are 8 um x 16 um unit fingers at about 0.25 V of
-overdrive, so their mismatch stays near 0.5% at code 1.
+T {IREF (10 uA) sets a unit of 1 uA in each 8 um x 16 um finger. The code legs sum into the PMOS diode MPD, copied five times:
+I_SS = 1.235 b0 + 2 b1 + 4 b2 + 8 b3 + 15.75 b4 + 0.79 uA for codes 2 to 31 and 1.51 uA at code 1. The fingers run at about
+0.25 V of overdrive, so their mismatch stays near 0.5% at code 1.
+Bits 4 and 0 are off binary to centre the code map. Code 31 must keep its current for the slow hot corner, so bit 4 gives
+0.25 unit to bit 0: code 18 falls 1.2% in I_SS and 0.6% in fc, while code 31 holds. Bit 4 keeps 0.5 unit over the sum of
+the bits below it, because fc rises about 1% less than I_SS predicts at the 15 to 16 carry, where every R0 bit switches. The model's
+least step is then 0.95% or more at every corner. Bit 0 at 1.235 still leaves bits 1 to 3 0.77 unit over the bits below them.
 Each 16 um channel is two 8 um devices in series on one gate (MRA over MRB, ML0A over ML0B and so on), because
 the kit's sg13_hv devices are at most 10 um long. MR and MIB are split the same way, so every leg is the diode's stack.
 The offset legs straighten the code map, because moderate inversion alone leaves code 2 about 10% under 2.5 MHz.
-MLH is on for every code but 0 (its five parallel switches make the OR), and MLT adds 0.25 unit from code 2 up.
-Code 1 keeps the smaller offset, so the bottom of the range stays under 2.5 MHz at the fast cold corner with mismatch.
+MLH is on for every code but 0 (its five parallel switches make the OR), and MLT adds about 0.5 unit from code 2 up.
+Their sum sets code 2 at 2.505 MHz, so its mismatch spread (2.3% sigma) sits in the middle of the 5% window. MLH is
+narrow, so that code 1 (bit 0 and MLH) stays at 1.51 uA and under 2.5 MHz at the fast cold corner with mismatch.
 At code 0 every code leg is open, so MPD and its copies carry no current. MIS opens I_B too (PDB from the code-zero
 detect), and only MR keeps the host's IREF.} 40 360 0 0 0.3 0.3 {}
 N 40 -640 1600 -640 {}
@@ -370,8 +376,8 @@ C {devices/opin.sym} 4720 60 0 0 {name=p17 lab=SNKLP}
 C {devices/ipin.sym} 40 -420 0 0 {name=p18 lab=PDB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 1 {name=MRA w=80u l=8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 1 {name=MRB w=80u l=8u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=ML0A w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 160 0 0 {name=ML0B w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=ML0A w=9.88u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 160 0 0 {name=ML0B w=9.88u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=MW0 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 60 0 0 {name=ML1A w=16u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 160 0 0 {name=ML1B w=16u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -382,18 +388,18 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 920 -160 0 0 {name=MW2 w=8u l=0.45u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 60 0 0 {name=ML3A w=64u l=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 160 0 0 {name=ML3B w=64u l=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -160 0 0 {name=MW3 w=16u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 60 0 0 {name=ML4A w=128u l=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 160 0 0 {name=ML4B w=128u l=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 60 0 0 {name=ML4A w=126u l=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 160 0 0 {name=ML4B w=126u l=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -160 0 0 {name=MW4 w=32u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 60 0 0 {name=MLHA w=4u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 160 0 0 {name=MLHB w=4u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 60 0 0 {name=MLHA w=2.25u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 160 0 0 {name=MLHB w=2.25u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -160 0 0 {name=MH0 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -160 0 0 {name=MH1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -160 0 0 {name=MH2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2560 -160 0 0 {name=MH3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2840 -160 0 0 {name=MH4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 60 0 0 {name=MLTA w=2.0u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 160 0 0 {name=MLTB w=2.0u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 60 0 0 {name=MLTA w=4.1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 160 0 0 {name=MLTB w=4.1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 -160 0 0 {name=MT1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -160 0 0 {name=MT2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3680 -160 0 0 {name=MT3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -624,8 +630,8 @@ C {devices/lab_pin.sym} 5900 -620 0 0 {name=lw95 lab=HOLDB}
 T {wake-up: in power-down MCS clamps SUM to VDD, so the copies stop at once,
 and MTP charges TIMER. When PDB rises, one unit leg (MTA, MTB) discharges TIMER's
 0.3 pF (MTC) in about 0.5 us. While TIMER is above about 2.3 V (MG1, a high threshold)
-MBA adds about 24 uA to SUM, so SUM, the conveyors' ISS and P9 with its 7 pF bypass
-slew on 26 to 56 uA. HOLD stays up until TIMER falls under about 1.4 V (MQ1), so the
+MBA (12 um x 1 um off the IREF gate, tens of uA) adds to SUM, so SUM, the conveyors' ISS and P9 with its 7 pF bypass
+slew fast. HOLD stays up until TIMER falls under about 1.4 V (MQ1), so the
 hold switches keep BP and LP at VREF while the boosted bias relaxes to its code.
 MBA's current need not match, so it is a short device off the IREF gate. MZ1-MZ5 and MZD hold the
 copies' diodes and the sink diode at VSS in power-down, so the supply current

@@ -25,10 +25,14 @@ Bias
   1 uA, in place of an ideal current source. Five matched copies feed P1, P3, N and the two
   negative-resistance conveyors.
 - Offset legs shape the code map. Moderate inversion makes the centre frequency rise
-  faster than sqrt(code) at the low end. A half unit is added for every code but 0, and
-  0.25 unit more from code 2 up, so I_SS is 1.5 uA at code 1 and (code + 0.75) uA above.
-  This brings codes 2, 8 and 18 to 2.5, 5 and 7.5 MHz at typical while code 1 stays under
-  2.5 MHz at the fast cold corner.
+  faster than sqrt(code) at the low end. About 0.28 unit is added for every code but 0, and
+  0.5 unit more from code 2 up. Bit 0 weighs 1.235 units and bit 4 15.75, so I_SS is
+  1.235 b0 + 2 b1 + 4 b2 + 8 b3 + 15.75 b4 + 0.79 uA from code 2 up and 1.51 uA at code 1.
+  This brings codes 2, 8 and 18 to 2.51, 5.02 and 7.64 MHz at typical with code 31 at
+  7.78 MHz at the slow hot corner, while code 1 stays under 2.5 MHz at the fast cold corner
+  and the model's least code step stays at 0.95% or more. The offsets centre code 2, whose
+  mismatch spread is the widest, and the bit-4 weight brings code 18 down without taking
+  current from code 31.
 - The code legs are 8 um x 16 um unit fingers and the conveyors' bias mirrors use L = 4 um,
   for matching. The loop and output mirrors keep L = 1 um for speed.
 
@@ -85,7 +89,7 @@ Wake-up and power-down clamps
 
 - In power-down bmirror holds SUM at VDD (MCS) and the copies' diodes and the sink diode at
   VSS (MZ1 to MZ5, MZD), so the current falls under 1 uA within a few us.
-- On waking, a timer that one unit leg discharges gives a boost of about 24 uA into SUM for
+- On waking, a timer that one unit leg discharges gives a boost of tens of uA (MBA, 12 um x 1 um off the IREF gate) into SUM for
   about 0.3 us and keeps the hold on BP and LP for about 0.6 us. The hold switches take HOLD
   and HOLDB from bmirror, not PD and PDB.
 

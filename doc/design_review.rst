@@ -455,7 +455,7 @@ are from the runs named in each row.
    * - G4
      - Wake-up at low codes misses 2 us.
      - weak figure
-     - A boost of about 24 uA into bmirror's SUM for about 0.3 us after PDB rises, and the
+     - A boost of tens of uA (MBA, 12 um x 1 um off the IREF gate) into bmirror's SUM for about 0.3 us after PDB rises, and the
        hold on BP and LP kept for about 0.6 us, both timed by a capacitor that one unit leg
        discharges (``doc/failures/wake-up.md``).
      - Project rows ``wakeup_low`` (code nearest 2.5 MHz), ``wakeup`` and ``wakeup_top``

@@ -671,7 +671,7 @@ def document(records, figures, rows, corners):
         "The reference diode keeps carrying the 10 uA that the host forces into IREF, which is the host's "
         "own current and is not counted below. In power-down MCS holds bmirror's SUM at VDD and MZ1 to MZ5 "
         "and MZD hold the copies' diodes and the sink diode at VSS, so the supply current falls within a few "
-        "us. Any bit that rises releases PD within a few ns. For about 0.3 us a boost of about 24 uA into "
+        "us. Any bit that rises releases PD within a few ns. For about 0.3 us a boost of tens of uA (MBA, 12 um x 1 um off the IREF gate) into "
         "SUM then slews the bias chain, the conveyors' P9 bypasses included, and the hold on BP and LP stays "
         "until about 0.6 us, so the integrators start from VREF with their bias close to the code's.")
     add("")

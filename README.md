@@ -18,7 +18,7 @@ original.
 
 ```
             +------------------ bmirror ------------------+
- IREF ----->| 10 uA -> (code + 0.75) x 1 uA, five I_SS copies |--> I_B, DC sinks
+ IREF ----->| 10 uA -> I_SS 1.5 to 31.8 uA, five copies    |--> I_B, DC sinks
  CODE4..0 ->|                                              |
             +----------------------------------------------+
                  | I_SS             | I_SS            | I_SS
@@ -153,7 +153,7 @@ transmission gates (`pdswitch`) hold BP and LP at VREF. The reference diode keep
 the 10 uA that the host forces into IREF.
 
 On waking, a timer in bmirror (a 0.3 pF MOS capacitor that one unit leg discharges after PDB
-rises) gives a boost of about 24 uA into SUM for about 0.3 us, so SUM, each conveyor's ISS
+rises) gives a boost of tens of uA (MBA, 12 um x 1 um off the IREF gate) into SUM for about 0.3 us, so SUM, each conveyor's ISS
 diode and P9 with its 7 pF bypass slew together, and keeps the hold on BP and LP (HOLD) for
 about 0.6 us, so the integrators start from VREF once their bias is close to the code's.
 `doc/failures/wake-up.md` gives the attempts.

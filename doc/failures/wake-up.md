@@ -22,7 +22,8 @@ LP at VDD, at VSS and at VREF.
 2. The same timer also holds BP and LP at VREF (the power-down switches driven by HOLD, not PD):
    1.68 to 1.92 us with a 0.15 us hold, 1.84 to 2.04 us with 0.5 us. P9 now lagged, because the
    boost ended before MC9 was charged.
-3. A boost of about 24 uA from a short device off the IREF gate, ended by a high-threshold
+3. A boost from a short device off the IREF gate (12 um x 1 um, about 24 uA by its W/L against
+   the 1 uA unit leg, not measured), ended by a high-threshold
    inverter at about 0.3 us, with the hold ended by a second inverter at about 0.6 us: 1.44 to
    1.84 us. Power-down switches four times wider made the rail starts worse (2.24 us), so they
    stay as they were.
