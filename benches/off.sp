@@ -99,7 +99,11 @@ while index < 3
   alterparam tone = 0.05
   reset
   save vwake xwake.xdut.bp xwake.xdut.lp
-  tran 1n 7u 0 1n
+  if index = 0
+    tran 1n 9u 0 1n
+  else
+    tran 1n 7u 0 1n
+  end
   if index = 0
     write off_low.raw v(vwake) v(xwake.xdut.bp) v(xwake.xdut.lp)
   end
