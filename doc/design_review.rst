@@ -435,11 +435,12 @@ are from the runs named in each row.
      - The typical code map passes CI's seed by chance, and the README's one part in a
        hundred was not measured.
      - claim wrong
-     - A yield run of 300 samples over seeds 2, 3 and 5 (``make yield``). Three weightings of
-       the legs were tried; the best meets every design row but moves code 2 to where CI's own
-       samples miss, and none removes the spread, which is the conveyors' own.
-     - ``doc/yield.md``: typ_f2_mc misses 5.0% of parts, typ_f18_mc 0.33%, the others none;
-       ``doc/failures/code-map-yield.md``. Measured, not mended.
+     - A yield run of 300 samples over seeds 2, 3 and 5 (``make yield``). Of three weightings
+       of the legs, bit 0 at 1.235 units, bit 4 at 15.75 and offsets of 0.28 and 0.5 unit is
+       kept: it centres code 2 and takes code 18 down 0.6% with code 31 held. The spread at
+       code 2 is the conveyors' own and stays.
+     - ``doc/yield.md`` gives each row's miss rate; ``doc/failures/code-map-yield.md``. Code 2
+       still misses 4.3% of parts and code 18 0.67% (``code-map-yield`` in ``signoff/pending``). Partly met.
    * - G2
      - VIN's DC level is an unstated condition.
      - risk

@@ -47,7 +47,7 @@ from the 1:2 ratio of ZB to ZA, and the centre gain is 2. Rx falls as I_SS rises
 
 ## Results
 
-From the whole `.ci/run` in a fresh clone of commit c4855d9 beside the shared lock, with an
+From the whole `.ci/run` in a fresh clone of commit 3dbdff3 beside the shared lock, with an
 empty HOME and a bare Python first on PATH. `signoff/abalune.toml` ended SIGNOFF PASS and
 `signoff/integ.toml` SIGNOFF OPEN, with only its lvs item (pending under 'tool:') open. integ,
 the drawn core, is simulated from its extracted netlist in every bench, so the integ rows stand
@@ -60,63 +60,68 @@ every row as min, typ and max with its curves.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| tuning_low, f at code 1 | at most 2.5 MHz | 2.142 MHz | ff_cold |
-| tuning_high, f at code 31 | at least 7.5 MHz | 7.776 MHz | ss_hot |
-| integ_phase, codes 2, 8, 18 (extracted core) | at most 2 deg | 1.023 deg | ff_cold, code 2 |
-| integ_g0, codes 2, 8, 18 (extracted core) | at least 30 dB | 35.3 dB | ss_cold, code 18 |
-| znode, 20 samples | at least 1.2 | 1.324 | ff_hot, sample 13 |
-| q, code nearest 5 MHz | 1.6 to 2.4 | 2.114 | ff_hot |
-| hd3, 200 mVpp out | at most -40 dBc | -51.5 dBc | ff_cold |
-| power, code 8 | at most 5 mW | 1.284 mW | tt |
-| typ_fc, code 8 | 4.75 to 5.25 MHz | 5.012 MHz | tt |
-| main_fc | at most 5% | 2.54% | ss_cold |
-| main_gain, burst | 3 to 9 dB | 5.28 dB | ss_cold |
-| stable, ring-down | at least 40 dB | 89.6 dB | ss_cold |
+| tuning_low, f at code 1 | at most 2.5 MHz | 2.161 MHz | ff_cold |
+| tuning_high, f at code 31 | at least 7.5 MHz | 7.780 MHz | ss_hot |
+| integ_phase, codes 2, 8, 18 (extracted core) | at most 2 deg | 1.016 deg | ff_cold, code 2 |
+| integ_g0, codes 2, 8, 18 (extracted core) | at least 30 dB | 35.4 dB | ss_cold, code 18 |
+| znode, 20 samples | at least 1.2 | 1.321 | ff_hot, sample 4 |
+| q, code nearest 5 MHz | 1.6 to 2.4 | 2.115 | ff_hot |
+| hd3, 200 mVpp out | at most -40 dBc | -50.9 dBc | ff_cold |
+| power, code 8 | at most 5 mW | 1.288 mW | tt |
+| typ_fc, code 8 | 4.75 to 5.25 MHz | 5.027 MHz | tt |
+| main_fc | at most 5% | 1.41% | ss_hot |
+| main_gain, burst | 3 to 9 dB | 5.31 dB | ss_cold |
+| stable, ring-down | at least 40 dB | 89.7 dB | ss_hot |
 | startup | at most 200 mV | 14.4 mV | ss_hot |
-| model_f0, model against transistors at codes 2, 8, 18 | at most 5% | 0.61% | ff_cold |
-| znode_reflect (project row), 20 samples | at most 5% | 0.81% | ff_hot, sample 10 |
-| typ_f2 (project row) | 2.375 to 2.625 MHz | 2.480 MHz | tt |
-| typ_f18 (project row) | 7.125 to 7.875 MHz | 7.692 MHz | tt |
-| typ_f2_mc (project row), 20 samples | 2.375 to 2.625 MHz | 2.616 MHz | tt, sample 16 |
-| typ_f8_mc (project row), 20 samples | 4.75 to 5.25 MHz | 5.153 MHz | tt, sample 16 |
-| typ_f18_mc (project row), 20 samples | 7.125 to 7.875 MHz | 7.865 MHz | tt, sample 16 |
-| tuning_low_mc (project row), 20 samples | at most 2.5 MHz | 2.289 MHz | ff_cold, sample 16 |
-| tuning_high_mc (project row), 20 samples | at least 7.5 MHz | 7.700 MHz | ss_hot, sample 12 |
-| model_step (project row), least rise from one code to the next | at least 0.5% | 1.39% | ff_cold |
-| off_current (project row), VDD current at code 0 | at most 1 uA | 0.153 uA | ff_hot |
-| wakeup (project row), code 0 to the code nearest 5 MHz | at most 2 us | 1.52 us | ff_cold |
-| psrr_f0 (project row), VDD to VOUT at 5 MHz (drawn core) | at least 30 dB | 34.8 dB | tt |
-| ramp_forward (project row), ring junctions on a 10 us VDD rise | at most 300 mV | 3.8 mV | ss_cold |
-| skew_step (project row), code step skewed through 00000 | at most 0.5 dB | -0.088 dB | ff_cold |
+| model_f0, model against transistors at codes 2, 8, 18 | at most 5% | 0.59% | ff_cold |
+| znode_reflect (project row), 20 samples | at most 5% | 0.81% | ff_hot, sample 3 |
+| typ_f2 (project row) | 2.375 to 2.625 MHz | 2.506 MHz | tt |
+| typ_f18 (project row) | 7.125 to 7.875 MHz | 7.644 MHz | tt |
+| typ_f2_mc (project row), 20 samples | 2.375 to 2.625 MHz | 2.384 MHz | tt, sample 17 |
+| typ_f8_mc (project row), 20 samples | 4.75 to 5.25 MHz | 4.842 MHz | tt, sample 17 |
+| typ_f18_mc (project row), 20 samples | 7.125 to 7.875 MHz | 7.757 MHz | tt, sample 4 |
+| tuning_low_mc (project row), 20 samples | at most 2.5 MHz | 2.276 MHz | ff_cold, sample 4 |
+| tuning_high_mc (project row), 20 samples | at least 7.5 MHz | 7.629 MHz | ss_hot, sample 17 |
+| model_step (project row), least rise from one code to the next | at least 0.5% | 0.95% | ff_cold |
+| off_current (project row), VDD current 5 to 6 us after the step to code 0 | at most 1 uA | 0.599 uA | ff_hot |
+| wakeup_low (project row), code 0 to the code nearest 2.5 MHz | at most 2 us | 1.64 us | tt |
+| wakeup (project row), code 0 to the code nearest 5 MHz | at most 2 us | 1.12 us | ff_cold |
+| wakeup_top (project row), code 0 to code 31 | at most 2 us | 0.83 us | ff_cold |
+| psrr_f0 (project row), VDD to VOUT at 5 MHz (drawn core) | at least 30 dB | 35.8 dB | tt |
+| ramp_forward (project row), ring junctions on a 10 us VDD rise | at most 300 mV | 3.9 mV | ss_cold |
+| skew_step (project row), code step skewed through 00000 | at most 0.5 dB | -0.12 dB | ff_cold |
+| vin_offset_fc (project row), fc shift with VIN's DC level 50 mV off VREF | at most 5% | 1.97% | ff_cold |
+| vin_offset_q (project row), Q with VIN's DC level 50 mV off VREF | 1.6 to 2.4 | 2.133 | ff_hot |
 
-Every row is met. The code map at typical holds over CI's 20 samples, but sample 16 puts f18
-at 7.865 MHz against the 7.875 MHz limit: the supply-rejection fixes raised every centre
-frequency by about 0.8%, and the MIMs (back to 63.1 um square) and the offset leg (0.25 unit)
-brought it back to f2 2.480 MHz and f18 7.692 MHz, with nominal f31 at ss_hot 7.776 MHz
-(`doc/failures/supply-rejection.md`). Over CI's samples the sigma of f2 is 57 kHz (2.3%),
-as before the fixes, and the design review's G1 puts that of f18 at 1.2%. The yield of the code map has not been measured over another seed since then; at
-the release before, 3 of 40 samples of another seed missed typ_f18_mc (G1), so CI's seed passing says little of the yield. Stretch rows from the same run:
-integ_band_lo 0.83 MHz at ff_cold (met), integ_band_hi 17.3 MHz at ff_hot against 40 MHz
-(missed; a stretch row, printed by signoff and gating nothing), q_tight 2.11 at ff_hot (met).
-`signoff/integ.toml` passes drc, pex and its rows (G0 of the drawn core at code 8), and its
-lvs item is pending under 'tool:'. The three planted circuit faults are caught: bmirror's
-copies left short (typ_fc), bmirror's bit 2 leg left at two units (model_step) and the I_B
-switch left on in power-down (off_current). Of the two layout faults, a loop diode drawn
-onto M2 is caught by the netgen match of `make lvs`, and P1's isolbox rings drawn onto the
-VDD rail (which netgen passes) by the well-net check of `make drawn`. Every sg13_hv finger
-is at most 10 um wide and every channel at most 10 um long, in the leaf netlists and the
-extracted core alike, checked by `make test`. `doc/tune.png` and `doc/burst.png` show the
-tuning curves and the burst of that run, drawn from its raw files by `scripts/plot_curves.py`;
-the data sheet's curves are from `make datasheet-runs` at commit c4855d9.
+Every row is met. The code map is centred for yield: bit 0 weighs 1.235 units, bit 4 15.75
+and the offset legs 0.28 and 0.5 unit, which put code 2 at 2.506 MHz and code 18 at 7.644 MHz
+at typical with code 31 at 7.780 MHz at the slow hot corner. Over 300 samples of seeds 2, 3 and
+5 (`make yield` at commit 3a8d8cd) it misses code 2's 5% window in 4.3% of parts and code
+18's in 0.67%, and no part misses codes 8, 1 (fast cold) or 31 (slow hot) (`doc/yield.md`, `doc/failures/code-map-yield.md`).
+The spread at code 2 (2.3% sigma) is the conveyors' own, so CI's twenty samples all hold
+only by chance, in about two draws of five; `code-map-yield` stands in `signoff/pending` for it.
+Stretch rows from the same run: integ_band_lo 0.84 MHz at ff_cold (met), integ_band_hi
+17.4 MHz at ff_hot against 40 MHz (missed; a stretch row, printed by signoff and gating
+nothing), q_tight 2.11 at ff_hot (met). `signoff/integ.toml` passes drc, pex and its rows (G0
+of the drawn core at code 8), and its lvs item is pending under 'tool:'. The four planted
+circuit faults are caught: bmirror's copies left short (typ_fc), bmirror's bit 2 leg left at
+two units (model_step), the I_B switch left on in power-down (off_current) and the wake-up
+boost left off (wakeup_low). Of the two layout faults, a loop diode drawn onto M2 is caught by
+the netgen match of `make lvs`, and P1's isolbox rings drawn onto the VDD rail (which netgen
+passes) by the well-net check of `make drawn`. Every sg13_hv finger is at most 10 um wide and
+every channel at most 10 um long, in the leaf netlists and the extracted core alike, checked
+by `make test`. `doc/tune.png` and `doc/burst.png` show the tuning curves and the burst of
+that run, drawn from its raw files by `scripts/plot_curves.py`. The data sheet's rows are
+from the same run and its curves from `make datasheet-runs` at the commit it names.
 
-Records of the runs outside CI, each naming its commit, all from before the supply-rejection
-fixes and not run again since: `doc/phase_sweep.md` (integ's phase error at every code and
-corner, within 1.09 deg on the extracted core), `doc/mc.md` (30-sample mismatch set),
-`doc/crossings.md` (the crossings of supply, temperature and passives), `doc/model.md` (the
-model beside a 31-code transistor sweep, within 2.1% at every code) and `doc/f31_room.md`
-(code 31 at ss_hot over 40 samples of another seed). `doc/supply_split.md` records the
-split of the supply's paths before the fixes; the split after them is a record of `make
-datasheet-runs` at commit c4855d9.
+Records of the runs outside CI, each naming its commit: `doc/yield.md` and `doc/nearest.md`
+of this release; `doc/phase_sweep.md` (integ's phase error at every code and corner, within
+1.09 deg on the extracted core), `doc/mc.md` (30-sample mismatch set), `doc/crossings.md`
+(the crossings of supply, temperature and passives), `doc/model.md` (the model beside a
+31-code transistor sweep, within 2.1% at every code) and `doc/f31_room.md` (code 31 at ss_hot
+over 40 samples of another seed), all from before the supply-rejection fixes and not run again
+since. `doc/supply_split.md` records the split of the supply's paths before the fixes; the
+split after them is a record of `make datasheet-runs` at commit 3a8d8cd.
 
 ## Supply rejection
 
@@ -125,17 +130,17 @@ Rejection of VDD's ripple at VOUT, at the code nearest 5 MHz with VIN AC-grounde
 
 | Figure | 1 MHz | 5 MHz | 10 MHz |
 |---|---|---|---|
-| Least over five corners | 42.9 dB | 34.8 dB (tt) | 36.6 dB |
-| With VREF from VDD/2 through 100 Ohm and 10 nF | 22.6 dB | 31.4 dB | 34.9 dB |
+| Least over five corners | 42.9 dB | 35.8 dB (tt) | 36.0 dB |
+| With VREF from VDD/2 through 100 Ohm and 10 nF | 22.6 dB | 31.5 dB | 34.5 dB |
 
 The 5 MHz figure is row psrr_f0 of the run named under Results; the rest are from `make
-datasheet-runs` at commit b13ead1. Each conveyor's bias PMOS M9/M10 are 54 um, P9 follows VDD
+datasheet-runs` at commit 3a8d8cd. Each conveyor's bias PMOS M9/M10 are 54 um, P9 follows VDD
 through a 7 pF gate capacitor (MC9), the isolated wells' rings sit on VQ (VDD through 200 kOhm
 and 5 pF, `ringq`), sfbuf's I_B has a 10 pF bypass (MCB), and a 40 fF MIM from VDD to D4
 (CC4) cancels most of what M10 and the Z-side mirror still inject. The split of paths in the
-data sheet shows that the figure rests on cancellation: bmirror's path stands at -153% of
-the total at tt and -217% at ss_hot, against the conveyors' paths. VOUT follows the VREF pin
-at about 0 dB, so the host's VREF must carry VDD's ripple at 5 MHz at least 55 dB down, and
+data sheet shows that the figure rests on cancellation: bmirror's path stands at -185% to
+-240% of the total over the five corners, against the conveyors' paths. VOUT follows the VREF pin
+at about 0 dB, so the host's VREF must carry VDD's ripple at 5 MHz at least 56 dB down, and
 VDD must rise from 0 V in 10 us or more, because VQ lags a faster rise (a 4 us rise
 forward-biases a ring junction by 0.75 V; row ramp_forward holds the 10 us case under 4 mV).
 `doc/failures/supply-rejection.md` gives the attempts, and `doc/supply_split.md` the split
@@ -160,10 +165,10 @@ about 0.6 us, so the integrators start from VREF once their bias is close to the
 
 | Figure | Min | Max | Limit |
 |---|---|---|---|
-| VDD current 5 to 6 us after the step to code 0, IREF apart | OFFMIN uA | OFFMAX uA | at most 1 uA |
-| Wake-up to within 1 dB, code nearest 2.5 MHz, 2.5 MHz tone | WLMIN us | WLMAX us | at most 2 us |
-| Wake-up to within 1 dB, code nearest 5 MHz, 5 MHz tone | WMMIN us | WMMAX us | at most 2 us |
-| Wake-up to within 1 dB, code 31, 7.5 MHz tone | WTMIN us | WTMAX us | at most 2 us |
+| VDD current 5 to 6 us after the step to code 0, IREF apart | 0.393 uA | 0.599 uA | at most 1 uA |
+| Wake-up to within 1 dB, code nearest 2.5 MHz, 2.5 MHz tone | 1.08 us | 1.64 us | at most 2 us |
+| Wake-up to within 1 dB, code nearest 5 MHz, 5 MHz tone | 0.82 us | 1.12 us | at most 2 us |
+| Wake-up to within 1 dB, code 31, 7.5 MHz tone | 0.61 us | 0.83 us | at most 2 us |
 | Delay from code 00000 to PD | 76 ns | 129 ns | |
 
 The first four rows are the `off` bench in the run named under Results, the delay is from

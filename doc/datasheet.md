@@ -59,7 +59,7 @@ The 3.6 V maximum is the top of the supply range that this filter is specified f
 | VDD rise from 0 V | 10 us or slower |
 | VREF source as benched | 100 Ohm, with 10 nF at the pin |
 | IREF | 10 uA |
-| Load on VOUT | up to 2 pF, in parallel with 14.9 kOhm or more to VREF for at most 1 dB of loss at 5 MHz (see Output drive) |
+| Load on VOUT | up to 2 pF, in parallel with 14.8 kOhm or more to VREF for at most 1 dB of loss at 5 MHz (see Output drive) |
 | Code | 1 to 31, code 8 for 5 MHz at tt |
 
 The sign-off corners combine process, supply and temperature as follows. Resistors, MIM capacitors and bipolars follow the process corner (wcs with ss, bcs with ff).
@@ -78,83 +78,88 @@ Min and max are taken over the five corners and typ is the tt corner. Rows that 
 
 | Parameter | Min | Typ | Max | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Tuning: centre frequency at code 1 | 1.23 | 1.67 | 2.14 | at most 2.5 | MHz | whole filter |
+| Tuning: centre frequency at code 1 | 1.24 | 1.68 | 2.16 | at most 2.5 | MHz | whole filter |
 | Tuning: centre frequency at code 31 | 7.78 | 10.2 | 12.7 | at least 7.5 | MHz | whole filter |
-| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 2 | 0.182 | 0.182 | 1.02 | at most 2 | deg | integ, extracted |
-| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 8 | 0.0637 | 0.0637 | 0.867 | at most 2 | deg | integ, extracted |
-| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 18 | 0.0438 | 0.0438 | 0.949 | at most 2 | deg | integ, extracted |
+| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 2 | 0.177 | 0.177 | 1.02 | at most 2 | deg | integ, extracted |
+| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 8 | 0.0621 | 0.0621 | 0.866 | at most 2 | deg | integ, extracted |
+| Integrator phase: \|phase + 90\| at the unity-gain frequency, code 18 | 0.0477 | 0.0477 | 0.952 | at most 2 | deg | integ, extracted |
 | Integrator DC gain, code 2 | 37.4 | 38.2 | 39.1 | at least 30 | dB | integ, extracted |
-| Integrator DC gain, code 8 | 36.4 | 37.6 | 38.9 | at least 30 | dB | integ, extracted |
-| Integrator DC gain, code 18 | 35.3 | 36.9 | 38.4 | at least 30 | dB | integ, extracted |
+| Integrator DC gain, code 8 | 36.4 | 37.6 | 38.8 | at least 30 | dB | integ, extracted |
+| Integrator DC gain, code 18 | 35.4 | 36.9 | 38.5 | at least 30 | dB | integ, extracted |
 | Q at the code nearest 5 MHz: 2 within 20% | 1.90 | 1.99 | 2.11 | at least 1.6, at most 2.4 | ratio | whole filter |
-| HD3 at 200 mVpp output, 5 MHz, code nearest 5 MHz | -68.1 | -56.7 | -51.5 | at most -40 | dBc | whole filter |
-| Power from VDD at code 8, typical, 3.3 V | tt only | 1.28 | tt only | at most 5 | mW | whole filter |
-| Main function at typical: code 8 centres the filter at 5 MHz within 5% | tt only | 5.01 | tt only | at least 4.75, at most 5.25 | MHz | whole filter |
-| Main function at every corner: the code nearest 5 MHz centres the filter within 5% of 5 MHz | 0.235 | 0.237 | 2.54 | at most 5 | % | whole filter |
-| Main function at every corner: centre gain 6 dB within 3 dB on the 8-cycle transducer burst, code nearest 5 MHz | 5.28 | 5.66 | 6.07 | at least 3, at most 9 | dB | whole filter |
-| Stability: the burst's ring-down 2 us after its end lies 40 dB below its peak | 89.6 | 90.5 | 92.6 | at least 40 | dB | whole filter |
-| Start-up: 40 us after a 10 us supply ramp, both integrating nodes sit within 200 mV of VREF | 9.12 | 12.2 | 14.4 | at most 200 | mV | whole filter |
-| Model: Verilog-A centre frequency against the transistors at codes 2, 8 and 18, worst | 0.258 | 0.373 | 0.610 | at most 5 | % | model beside the whole filter |
-| Stretch: lowest frequency of the band within 5 deg of -90, code 8 | 0.617 | 0.738 | 0.832 | at most 3 (stretch) | MHz | integ, extracted |
-| Stretch: highest frequency of the band within 5 deg of -90, code 8 | 17.3 | 29.3 | 47.9 | at least 40 (stretch) | MHz | integ, extracted |
+| HD3 at 200 mVpp output, 5 MHz, code nearest 5 MHz | -68.2 | -56.6 | -50.9 | at most -40 | dBc | whole filter |
+| Power from VDD at code 8, typical, 3.3 V | tt only | 1.29 | tt only | at most 5 | mW | whole filter |
+| Main function at typical: code 8 centres the filter at 5 MHz within 5% | tt only | 5.03 | tt only | at least 4.75, at most 5.25 | MHz | whole filter |
+| Main function at every corner: the code nearest 5 MHz centres the filter within 5% of 5 MHz | 0.310 | 0.530 | 1.41 | at most 5 | % | whole filter |
+| Main function at every corner: centre gain 6 dB within 3 dB on the 8-cycle transducer burst, code nearest 5 MHz | 5.31 | 5.65 | 6.11 | at least 3, at most 9 | dB | whole filter |
+| Stability: the burst's ring-down 2 us after its end lies 40 dB below its peak | 89.7 | 90.4 | 91.0 | at least 40 | dB | whole filter |
+| Start-up: 40 us after a 10 us supply ramp, both integrating nodes sit within 200 mV of VREF | 9.18 | 12.3 | 14.4 | at most 200 | mV | whole filter |
+| Model: Verilog-A centre frequency against the transistors at codes 2, 8 and 18, worst | 0.245 | 0.360 | 0.588 | at most 5 | % | model beside the whole filter |
+| Stretch: lowest frequency of the band within 5 deg of -90, code 8 | 0.620 | 0.741 | 0.836 | at most 3 (stretch) | MHz | integ, extracted |
+| Stretch: highest frequency of the band within 5 deg of -90, code 8 | 17.4 | 29.4 | 48.0 | at least 40 (stretch) | MHz | integ, extracted |
 | Stretch: Q 2 within 10% at the code nearest 5 MHz | 1.90 | 1.99 | 2.11 | at least 1.8, at most 2.2 (stretch) | ratio | whole filter |
-| Code map at typical: code 2 within 5% of 2.5 MHz | tt only | 2.48 | tt only | at least 2.375, at most 2.625 | MHz | whole filter |
-| Code map at typical: code 18 within 5% of 7.5 MHz | tt only | 7.69 | tt only | at least 7.125, at most 7.875 | MHz | whole filter |
-| Model: least rise of the centre frequency from one code to the next over codes 1 to 31, so the code map is monotonic | 1.39 | 1.47 | 1.56 | at least 0.5 | % | model beside the whole filter |
-| Power-down: VDD current 90 to 100 us after the step to code 0, with the host's IREF counted apart | 0.0798 | 0.0935 | 0.153 | at most 1 | uA | whole filter |
-| Wake-up from code 0 to the code nearest 5 MHz under a 5 MHz tone, until the output stays within 1 dB of its steady amplitude, with BP and LP started at either rail | 1.16 | 1.32 | 1.52 | at most 2 | us | whole filter |
-| Supply rejection from VDD to VOUT at 5 MHz and the code nearest 5 MHz, VREF, IREF and the code bits held still, VIN from 1 kOhm | 34.8 | 34.8 | 36.3 | at least 30 | dB | whole filter |
+| Code map at typical: code 2 within 5% of 2.5 MHz | tt only | 2.51 | tt only | at least 2.375, at most 2.625 | MHz | whole filter |
+| Code map at typical: code 18 within 5% of 7.5 MHz | tt only | 7.64 | tt only | at least 7.125, at most 7.875 | MHz | whole filter |
+| Model: least rise of the centre frequency from one code to the next over codes 1 to 31, so the code map is monotonic | 0.950 | 1.02 | 1.09 | at least 0.5 | % | model beside the whole filter |
+| Power-down: VDD current 5 to 6 us after the step to code 0, with the host's IREF counted apart | 0.393 | 0.456 | 0.599 | at most 1 | uA | whole filter |
+| Wake-up from code 0 to the code nearest 5 MHz under a 5 MHz tone, after 3 us of power-down, until the output stays within 1 dB of its steady amplitude | 0.820 | 0.920 | 1.12 | at most 2 | us | whole filter |
+| Wake-up from code 0 to the code nearest 2.5 MHz under a 2.5 MHz tone, after 3 us of power-down, until the output stays within 1 dB of its steady amplitude | 1.08 | 1.64 | 1.64 | at most 2 | us | whole filter |
+| Wake-up from code 0 to code 31 under a 7.5 MHz tone, after 3 us of power-down, until the output stays within 1 dB of its steady amplitude | 0.613 | 0.667 | 0.827 | at most 2 | us | whole filter |
+| Supply rejection from VDD to VOUT at 5 MHz and the code nearest 5 MHz, VREF, IREF and the code bits held still, VIN from 1 kOhm | 35.8 | 35.8 | 37.2 | at least 30 | dB | whole filter |
 | Supply rising from 0 in 10 us, the data sheet's fastest: the most that any isolated p-well (VIN, VREF, BP, LP, both NX) rises above its ring on VQ, so that no ring junction is forward-biased into latch-up | 2.24 | 3.15 | 3.85 | at most 300 | mV | whole filter |
-| Code step 8 to 7 with its bits skewed by 5 ns through 00000: the output's largest amplitude excursion over that of a clean step, so the power-down detect ignores the glitch | -0.314 | -0.222 | -0.0884 | at most 0.5 | dB | whole filter |
+| Code step 8 to 7 with its bits skewed by 5 ns through 00000: the output's largest amplitude excursion over that of a clean step, so the power-down detect ignores the glitch | -0.320 | -0.229 | -0.116 | at most 0.5 | dB | whole filter |
+| Input common-mode range: the largest shift of the centre frequency from its value with VIN's source at VREF, with the 1 kOhm source's DC level at VREF - 50 mV and VREF + 50 mV, at the code nearest 5 MHz | 0.832 | 1.52 | 1.97 | at most 5 | % | whole filter |
+| Input common-mode range: Q with the 1 kOhm source's DC level at VREF - 50 mV and VREF + 50 mV, the one farther from 2, at the code nearest 5 MHz | 1.90 | 1.98 | 2.13 | at least 1.6, at most 2.4 | ratio | whole filter |
 
-Source: spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit c4855d9.
+Source: spec/values.csv of the spec step of a .ci/run in a fresh clone (32 of 32 rows met), commit 3dbdff3.
 
-Rows of the configuration with no figure in that run: vin_offset_fc, vin_offset_q.
 
 Rows judged over mismatch, from the same run:
 
 | Row | Where | Samples | Least | Greatest | Limit | Unit |
 |---|---|---|---|---|---|---|
 | znode | tt, ss_cold, ss_hot, ff_cold, ff_hot | 100 | 1.32 | 2.22 | at least 1.2 | ratio |
-| znode_reflect | tt, ss_cold, ss_hot, ff_cold, ff_hot | 100 | 0.500 | 0.806 | at most 5 | % |
-| typ_f2_mc | tt | 20 | 2.40 | 2.62 | at least 2.375, at most 2.625 | MHz |
-| typ_f8_mc | tt | 20 | 4.90 | 5.15 | at least 4.75, at most 5.25 | MHz |
-| typ_f18_mc | tt | 20 | 7.57 | 7.87 | at least 7.125, at most 7.875 | MHz |
-| tuning_low_mc | ff_cold | 20 | 2.05 | 2.29 | at most 2.5 | MHz |
-| tuning_high_mc | ss_hot | 20 | 7.70 | 7.87 | at least 7.5 | MHz |
+| znode_reflect | tt, ss_cold, ss_hot, ff_cold, ff_hot | 100 | 0.508 | 0.811 | at most 5 | % |
+| typ_f2_mc | tt | 20 | 2.38 | 2.59 | at least 2.375, at most 2.625 | MHz |
+| typ_f8_mc | tt | 20 | 4.84 | 5.12 | at least 4.75, at most 5.25 | MHz |
+| typ_f18_mc | tt | 20 | 7.43 | 7.76 | at least 7.125, at most 7.875 | MHz |
+| tuning_low_mc | ff_cold | 20 | 2.03 | 2.28 | at most 2.5 | MHz |
+| tuning_high_mc | ss_hot | 20 | 7.63 | 7.85 | at least 7.5 | MHz |
 
 The data-sheet benches add the following figures. They have no limits in the specification.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| Output noise, 1 to 10 MHz, code nearest 5 MHz | 151 | 168 | 199 | uV rms |
+| Output noise, 1 to 10 MHz, code nearest 5 MHz | 152 | 168 | 199 | uV rms |
 | Dynamic range at 200 mVpp out, code nearest 5 MHz | 51.0 | 52.5 | 53.4 | dB |
 | Dynamic range at 200 mVpp out, code 2 | 51.3 | 52.6 | 53.6 | dB |
-| Dynamic range at 200 mVpp out, code 18 | 51.7 | 53.0 | 54.1 | dB |
-| Output noise density at its peak, code nearest 5 MHz | 79.8 | 91.2 | 112 | nV/rtHz |
-| Supply rejection at 1 MHz | 42.9 | 43.9 | 43.9 | dB |
-| Supply rejection at 5 MHz | 34.8 | 34.8 | 36.3 | dB |
-| Supply rejection at 10 MHz | 36.6 | 38.6 | 38.6 | dB |
-| Supply rejection at 5 MHz, VREF from VDD/2 through 100 Ohm and 10 nF | 31.4 | 32.1 | 32.6 | dB |
-| Gain from the VREF pin to VOUT at 5 MHz | -0.482 | -0.0110 | 0.545 | dB |
-| Power from VDD at code 1 | 0.509 | 0.571 | 0.637 | mW |
+| Dynamic range at 200 mVpp out, code 18 | 51.6 | 53.0 | 54.1 | dB |
+| Output noise density at its peak, code nearest 5 MHz | 81.3 | 91.1 | 111 | nV/rtHz |
+| Supply rejection at 1 MHz | 42.9 | 43.8 | 43.8 | dB |
+| Supply rejection at 5 MHz | 35.8 | 35.8 | 37.2 | dB |
+| Supply rejection at 10 MHz | 36.0 | 38.1 | 38.1 | dB |
+| Supply rejection at 5 MHz, VREF from VDD/2 through 100 Ohm and 10 nF | 31.5 | 32.2 | 32.2 | dB |
+| Gain from the VREF pin to VOUT at 5 MHz | -0.696 | 0.00168 | 0.658 | dB |
+| Power from VDD at code 1 | 0.511 | 0.573 | 0.639 | mW |
 | Power from VDD at code 31 | 3.10 | 3.48 | 3.87 | mW |
-| Current drawn from VREF at code 31 | 11.2 | 12.4 | 13.5 | uA |
+| Current drawn from VREF at code 31 | 11.2 | 12.4 | 13.6 | uA |
 
-Source: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit b13ead1 (whole filter). The code nearest 5 MHz, found at each corner by `benches/nearest.inc` with VIN driven from 1 kOhm, is tt 8, ss_cold 10, ss_hot 13, ff_cold 5, ff_hot 7.
+Source: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 3a8d8cd (whole filter). The code nearest 5 MHz, found at each corner by `benches/nearest.inc` with VIN driven from 1 kOhm, is tt 8, ss_cold 9, ss_hot 13, ff_cold 5, ff_hot 7.
 
 ## Power-down
 
-Code 0 powers the filter down. The code-zero detect asserts PD once the code has read 00000 for a while, and then MIS opens sfbuf's I_B reference, MC pulls sfbuf's bias gate to VDD and MK parks VOUT at VSS. Two transmission gates hold BP and LP at VREF, so no node of the filter is left to drift. The code legs are open at code 0, so the I_SS copies and the DC sinks carry no current. The reference diode keeps carrying the 10 uA that the host forces into IREF, which is the host's own current and is not counted below. Any bit that rises releases PD within a few ns, and the filter wakes up as its bias chain settles.
+Code 0 powers the filter down. The code-zero detect asserts PD once the code has read 00000 for a while, and then MIS opens sfbuf's I_B reference, MC pulls sfbuf's bias gate to VDD and MK parks VOUT at VSS. Two transmission gates hold BP and LP at VREF, so no node of the filter is left to drift. The code legs are open at code 0, so the I_SS copies and the DC sinks carry no current. The reference diode keeps carrying the 10 uA that the host forces into IREF, which is the host's own current and is not counted below. In power-down MCS holds bmirror's SUM at VDD and MZ1 to MZ5 and MZD hold the copies' diodes and the sink diode at VSS, so the supply current falls within a few us. Any bit that rises releases PD within a few ns. For about 0.3 us a boost of tens of uA (MBA, 12 um x 1 um off the IREF gate) into SUM then slews the bias chain, the conveyors' P9 bypasses included, and the hold on BP and LP stays until about 0.6 us, so the integrators start from VREF with their bias close to the code's.
 
 | Parameter | Min | Max | Unit |
 |---|---|---|---|
-| VDD current 90 to 100 us after the step to code 0 | 0.0798 | 0.153 | uA |
-| Wake-up to within 1 dB of the steady output, BP and LP started at either rail | 1.16 | 1.52 | us |
-| Delay from code 00000 to PD at 1.5 V | 76.1 | 129 | ns |
-| Largest output excursion of a code step skewed 5 ns through 00000, over a clean step's | -0.314 | -0.0884 | dB |
+| VDD current 5 to 6 us after the step to code 0 | 0.393 | 0.599 | uA |
+| Wake-up to within 1 dB of the steady output, code nearest 2.5 MHz | 1.08 | 1.64 | us |
+| Wake-up to within 1 dB of the steady output, code nearest 5 MHz | 0.820 | 1.12 | us |
+| Wake-up to within 1 dB of the steady output, code 31 | 0.613 | 0.827 | us |
+| Delay from code 00000 to PD at 1.5 V | 77.9 | 132 | ns |
+| Largest output excursion of a code step skewed 5 ns through 00000, over a clean step's | -0.320 | -0.116 | dB |
 
-The supply current still falls as 1/t at 100 us, because bias nodes that lose their current discharge through subthreshold conduction, so the figure bounds the settled current from above. Wake-up is measured under a 5 MHz tone from a 1 kOhm source at the code nearest 5 MHz, with the windowed peak-to-peak output, from BP and LP set at VDD and at VSS. Source of the first, second and fourth rows: spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit c4855d9. Source of the delay: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit b13ead1 (whole filter).
+Wake-up is measured under a tone from a 1 kOhm source at 2.5 MHz, 5 MHz and 7.5 MHz for the three codes, with the windowed peak-to-peak output, after 3 us of power-down that starts from the code. BP and LP are then held at VREF. A start with BP and LP at a rail was not simulated, because with the clamps the operating point in power-down does not converge at every corner. Source of every row but the delay: spec/values.csv of the spec step of a .ci/run in a fresh clone (32 of 32 rows met), commit 3dbdff3. Source of the delay: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 3a8d8cd (whole filter).
 
 ## Curves
 
@@ -168,13 +173,13 @@ Centre frequency against code at the five corners. Lines are the model and point
 
 ![integ](datasheet/integ_bode.png)
 
-Open-loop response of the BP integrator at tt, loaded as in the filter. Source: bench integ at tt, commit b13ead1 (integ, extracted).
+Open-loop response of the BP integrator at tt, loaded as in the filter. Source: bench integ at tt, commit 3a8d8cd (integ, extracted).
 
 ### Transducer burst
 
 ![burst](datasheet/burst.png)
 
-Eight cycles of 50 mV at 5 MHz from the transducer model, code 8, tt. Source: bench typ at tt, commit b13ead1 (whole filter).
+Eight cycles of 50 mV at 5 MHz from the transducer model, code 8, tt. Source: bench typ at tt, commit 3a8d8cd (whole filter).
 
 ### Noise
 
@@ -184,50 +189,50 @@ VIN is driven from a 1 kOhm source, as in the tune and hd3 benches. The output d
 
 | Code | Peak at (MHz) | Output (nV/rtHz) | Input-referred (nV/rtHz) | Output, 1 to 10 MHz (uV rms) | DR (dB) |
 |---|---|---|---|---|---|
-| 8 | 4.90 | 91.2 | 49.2 | 168 | 52.5 |
-| 2 | 2.40 | 125 | 69.1 | 165 | 52.6 |
-| 18 | 7.41 | 75.6 | 40.7 | 158 | 53.0 |
+| 8 | 4.90 | 91.1 | 49.2 | 168 | 52.5 |
+| 2 | 2.45 | 124 | 68.4 | 165 | 52.6 |
+| 18 | 7.41 | 75.8 | 40.7 | 159 | 53.0 |
 
-Source: bench noise at tt, commit b13ead1 (whole filter). Table from the same run at tt.
+Source: bench noise at tt, commit 3a8d8cd (whole filter). Table from the same run at tt.
 
-The kit's rppd model makes thermal noise in ngspice's `.noise`. A lone rppd strip of 81.1 kOhm at tt (one bit-4 strip of r0bank_bp) shows 4kTR across it at 1 MHz within 0.001% at every corner. At tt, 5 MHz and the code nearest 5 MHz, the contributions of the 301 devices add up to the total within 0.001%. None of them is negative or not a number, so no fully-on switch shows the negative thermal noise that some kit models give. The rppd resistors give 0.0313% of the output noise power and the 1 kOhm source 0.698%. By block, the LP integrator gives 40.8%, the BP integrator 26.9%, P3 23.8% and the bias mirrors 7.16%.
+The kit's rppd model makes thermal noise in ngspice's `.noise`. A lone rppd strip of 81.1 kOhm at tt (one bit-4 strip of r0bank_bp) shows 4kTR across it at 1 MHz within 0.001% at every corner. At tt, 5 MHz and the code nearest 5 MHz, the contributions of the 324 devices add up to the total within 0.001%. None of them is negative or not a number, so no fully-on switch shows the negative thermal noise that some kit models give. The rppd resistors give 0.0313% of the output noise power and the 1 kOhm source 0.699%. By block, the LP integrator gives 40.9%, the BP integrator 26.9%, P3 23.8% and the bias mirrors 7.16%.
 
 ### Supply rejection
 
 ![psrr](datasheet/psrr.png)
 
-VDD carries the AC and VIN is AC-grounded through its 1 kOhm source, at the code nearest 5 MHz, tt. VREF, IREF and the code bits keep their DC values. The rejection is -20 log |VOUT/VDD|. The dashed line refers it to the input: the signal gain from the source over the gain from VDD. The dotted line takes VREF from VDD/2 through the bench's 100 Ohm and 10 nF, as a plain divider on the host would. Source: bench psrr at tt, commit b13ead1 (whole filter).
+VDD carries the AC and VIN is AC-grounded through its 1 kOhm source, at the code nearest 5 MHz, tt. VREF, IREF and the code bits keep their DC values. The rejection is -20 log |VOUT/VDD|. The dashed line refers it to the input: the signal gain from the source over the gain from VDD. The dotted line takes VREF from VDD/2 through the bench's 100 Ohm and 10 nF, as a plain divider on the host would. Source: bench psrr at tt, commit 3a8d8cd (whole filter).
 
-At 5 MHz and the code nearest 5 MHz the rejection is 34.8 to 36.3 dB over the five corners (spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit c4855d9; the row psrr_f0 asks for 30 dB). VOUT follows the VREF pin with a gain of -0.482 to 0.545 dB at 5 MHz, because the filter's nodes are all referred to VREF, so a VREF made from VDD/2 by a divider brings the rejection down to 31.4 to 32.6 dB. For the filter's own figure to lose no more than 1 dB, the host's VREF must carry VDD's ripple at 5 MHz at least 55 dB down, 18 dB below the best corner's rejection; the bench's divider with 100 Ohm and 10 nF takes it only 36 dB down (6 dB for the halving and 30 dB for the RC at 5 MHz).
+At 5 MHz and the code nearest 5 MHz the rejection is 35.8 to 37.2 dB over the five corners (spec/values.csv of the spec step of a .ci/run in a fresh clone (32 of 32 rows met), commit 3dbdff3; the row psrr_f0 asks for 30 dB). VOUT follows the VREF pin with a gain of -0.696 to 0.658 dB at 5 MHz, because the filter's nodes are all referred to VREF, so a VREF made from VDD/2 by a divider brings the rejection down to 31.5 to 32.2 dB. For the filter's own figure to lose no more than 1 dB, the host's VREF must carry VDD's ripple at 5 MHz at least 56 dB down, 18 dB below the best corner's rejection; the bench's divider with 100 Ohm and 10 nF takes it only 36 dB down (6 dB for the halving and 30 dB for the RC at 5 MHz).
 
 Where the supply gets in: each path's share of VDD-to-VOUT at 5 MHz, from a run that drives each block's VDD terminal apart (the projection of each path's phasor on the total's, so the shares add up to 100%). Top is a conveyor's bias PMOS M9/M10 with P9's bypass MC9, mirror its Z-side PMOS mirror, cancel the 40 fF from VDD to D4 that cancels both with the opposite sign. The bias mirror's path cancels part of the conveyors' paths at every corner.
 
 | Path | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bmirror | -153 | -206 | -217 | -165 | -164 |
-| P3 mirror | 69 | 87 | 93 | 76 | 74 |
-| P1 mirror | 67 | 85 | 94 | 75 | 74 |
-| P1 top | 43 | 53 | 66 | 52 | 51 |
-| negres BP top | 35 | 44 | 58 | 42 | 41 |
-| P3 top | 28 | 30 | 29 | 31 | 30 |
-| sfbuf bias | 20 | 26 | 29 | 22 | 21 |
-| P1 cancel | -17 | -25 | -53 | -32 | -31 |
-| P3 cancel | -16 | -24 | -51 | -30 | -30 |
-| powerdown | 14 | 16 | 18 | 16 | 15 |
-| negres LP top | 12 | 10 | 4.0 | 14 | 13 |
-| negres LP cancel | -8.9 | -9.0 | -8.2 | -11 | -9.9 |
-| negres LP mirror | 7.5 | 7.4 | 6.7 | 9.6 | 9.3 |
-| N top | -5.5 | 0.58 | 11 | -8.6 | -7.0 |
-| ring filter | 2.9 | 1.9 | 1.6 | 4.1 | 4.9 |
-| negres BP mirror | 2.4 | 3.5 | 7.2 | 4.1 | 4.4 |
-| negres BP cancel | -2.1 | -3.2 | -6.7 | -4.1 | -4.0 |
-| BP wiring | 1.7 | 2.6 | 5.8 | 3.7 | 3.7 |
-| N mirror | -0.80 | -0.17 | 14 | 2.7 | 3.9 |
+| bmirror | -197 | -240 | -222 | -185 | -186 |
+| P3 mirror | 78 | 91 | 93 | 81 | 80 |
+| P1 mirror | 77 | 91 | 95 | 81 | 80 |
+| P1 top | 52 | 59 | 73 | 57 | 58 |
+| negres BP top | 43 | 51 | 65 | 47 | 48 |
+| powerdown | 31 | 40 | 31 | 23 | 24 |
+| P3 top | 30 | 31 | 25 | 32 | 31 |
+| P1 cancel | -28 | -38 | -71 | -39 | -41 |
+| P3 cancel | -26 | -37 | -68 | -37 | -39 |
+| sfbuf bias | 24 | 28 | 29 | 23 | 23 |
+| negres LP top | 12 | 9.1 | -1.5 | 13 | 12 |
+| negres LP cancel | -9.7 | -9.3 | -7.5 | -11 | -10 |
+| negres LP mirror | 8.1 | 7.6 | 5.9 | 9.8 | 9.5 |
+| negres BP mirror | 3.7 | 5.0 | 9.3 | 5.1 | 5.7 |
+| negres BP cancel | -3.5 | -4.8 | -8.9 | -5.0 | -5.2 |
+| N top | -3.4 | 3.3 | 18 | -6.5 | -4.5 |
+| BP wiring | 3.0 | 4.0 | 7.8 | 4.6 | 4.9 |
+| ring filter | 2.9 | 1.9 | 0.98 | 3.8 | 4.6 |
+| N mirror | 1.7 | 4.5 | 25 | 3.9 | 5.0 |
 | BP other | 0 | 0 | 0 | 0 | 0 |
 
-Source: bench split of runs/supply_split.toml at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit b13ead1 (whole filter).
+Source: bench split of runs/supply_split.toml at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 3a8d8cd (whole filter).
 
-The rings of the conveyors' isolated p-wells sit on VQ, VDD through 200 kOhm and 5 pF (about 1 us), which takes VDD's ripple at 5 MHz 30 dB down before it reaches the wells. VQ lags a fast VDD rise, so VDD must rise from 0 V in 10 us or more: on a 10 us rise no p-well rises more than 2.24 to 3.85 mV above its ring over the five corners (spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit c4855d9, row ramp_forward, at most 300 mV), while a 4 us rise forward-biases a ring junction by 0.75 V at tt as the integrators start (a run of `benches/ramp.sp` at rise=4u, recorded in the failure note on supply rejection).
+The rings of the conveyors' isolated p-wells sit on VQ, VDD through 200 kOhm and 5 pF (about 1 us), which takes VDD's ripple at 5 MHz 30 dB down before it reaches the wells. VQ lags a fast VDD rise, so VDD must rise from 0 V in 10 us or more: on a 10 us rise no p-well rises more than 2.24 to 3.85 mV above its ring over the five corners (spec/values.csv of the spec step of a .ci/run in a fresh clone (32 of 32 rows met), commit 3dbdff3, row ramp_forward, at most 300 mV), while a 4 us rise forward-biases a ring junction by 0.75 V at tt as the integrators start (a run of `benches/ramp.sp` at rise=4u, recorded in the failure note on supply rejection).
 
 ### Third harmonic against output level
 
@@ -237,14 +242,14 @@ A 5 MHz sine through a 1 kOhm source at the code nearest 5 MHz. The source ampli
 
 | Level (mVpp) | tt swing (mVpp) | tt HD3 (dBc) | ff_cold swing (mVpp) | ff_cold HD3 (dBc) |
 |---|---|---|---|---|
-| 50 | 50.0 | -81.1 | 50.0 | -76.3 |
-| 100 | 99.7 | -69.0 | 99.6 | -64.1 |
-| 200 | 197 | -56.7 | 197 | -51.5 |
-| 300 | 291 | -49.2 | 286 | -43.6 |
-| 400 | 377 | -43.6 | 362 | -37.9 |
-| 500 | 452 | -39.3 | 423 | -33.9 |
+| 50 | 50.0 | -81.0 | 49.9 | -75.5 |
+| 100 | 99.7 | -68.9 | 99.4 | -63.4 |
+| 200 | 197 | -56.6 | 195 | -50.9 |
+| 300 | 291 | -49.1 | 281 | -43.3 |
+| 400 | 376 | -43.6 | 354 | -37.8 |
+| 500 | 451 | -39.2 | 413 | -33.8 |
 
-Source: bench hd3_level at tt,ff_cold, commit b13ead1 (whole filter). Codes: tt 8, ff_cold 5.
+Source: bench hd3_level at tt,ff_cold, commit 3a8d8cd (whole filter). Codes: tt 8, ff_cold 5.
 
 ### Power and VREF current against code
 
@@ -254,13 +259,13 @@ Power is VDD times the supply current, the 10 uA IREF included, from a 2 us tran
 
 | Code | IDD at tt (mA) | Power at tt (mW) | Power, max over corners (mW) | VREF current at tt (uA) | VREF current, max over corners (uA) |
 |---|---|---|---|---|---|
-| 1 | 0.173 | 0.571 | 0.637 | 0.133 | 0.315 |
-| 2 | 0.210 | 0.695 | 0.776 | 0.415 | 0.692 |
-| 8 | 0.389 | 1.28 | 1.43 | 2.42 | 3.00 |
-| 18 | 0.680 | 2.24 | 2.50 | 6.55 | 7.42 |
-| 31 | 1.05 | 3.48 | 3.87 | 12.4 | 13.5 |
+| 1 | 0.174 | 0.573 | 0.639 | 0.137 | 0.320 |
+| 2 | 0.212 | 0.699 | 0.781 | 0.426 | 0.707 |
+| 8 | 0.390 | 1.29 | 1.44 | 2.44 | 3.02 |
+| 18 | 0.674 | 2.22 | 2.48 | 6.46 | 7.33 |
+| 31 | 1.05 | 3.48 | 3.87 | 12.4 | 13.6 |
 
-Source: bench power_code at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit b13ead1 (whole filter).
+Source: bench power_code at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 3a8d8cd (whole filter).
 
 ### Input common-mode range
 
@@ -270,14 +275,14 @@ VIN is DC-coupled to P1's Y, and R_B holds it at VREF only while the host leaves
 
 | Source level from VREF (mV) | tt: shift, Q | ss_cold: shift, Q | ss_hot: shift, Q | ff_cold: shift, Q | ff_hot: shift, Q |
 |---|---|---|---|---|---|
-| -200 | +12.0%, 2.15 | +8.1%, 1.99 | +3.0%, 1.94 | +19.9%, 2.43 | +11.7%, 2.31 |
-| -100 | +4.0%, 2.04 | +3.2%, 1.93 | +1.8%, 1.94 | +6.1%, 2.20 | +4.0%, 2.17 |
+| -200 | +11.9%, 2.15 | +9.1%, 2.00 | +2.7%, 1.94 | +19.1%, 2.42 | +11.3%, 2.30 |
+| -100 | +4.0%, 2.04 | +3.4%, 1.94 | +1.8%, 1.94 | +5.8%, 2.19 | +3.9%, 2.17 |
 | -50 | +1.5%, 2.00 | +1.3%, 1.91 | +0.8%, 1.93 | +2.0%, 2.13 | +1.5%, 2.13 |
-| +50 | -0.5%, 1.98 | -0.5%, 1.90 | -0.6%, 1.92 | +0.1%, 2.12 | -0.5%, 2.11 |
-| +100 | +0.3%, 2.00 | +0.0%, 1.91 | -0.8%, 1.92 | +2.4%, 2.18 | +0.3%, 2.14 |
-| +200 | +6.6%, 2.11 | +4.2%, 1.97 | +0.0%, 1.93 | +14.9%, 2.39 | +6.4%, 2.27 |
+| +50 | -0.5%, 1.98 | -0.4%, 1.90 | -0.6%, 1.92 | -0.0%, 2.12 | -0.5%, 2.11 |
+| +100 | +0.3%, 2.00 | +0.2%, 1.91 | -0.8%, 1.92 | +2.1%, 2.17 | +0.2%, 2.14 |
+| +200 | +6.6%, 2.11 | +5.1%, 1.98 | -0.1%, 1.92 | +14.0%, 2.38 | +5.9%, 2.26 |
 
-Source: bench vin_offset at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 7fd9158 (whole filter). Codes: tt 8, ss_cold 10, ss_hot 13, ff_cold 5, ff_hot 7. At VREF the centre lies at 4.87 to 5.11 MHz.
+Source: bench vin_offset at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 3a8d8cd (whole filter). Codes: tt 8, ss_cold 9, ss_hot 13, ff_cold 5, ff_hot 7. At VREF the centre lies at 4.92 to 5.05 MHz.
 
 Over +-50 mV the centre frequency moves by at most 2.0% and Q stays within 1.90 to 2.13 (rows vin_offset_fc and vin_offset_q). The centre frequency stays within 5% of its value at VREF and Q within 1.6 to 2.4 at every corner for source levels from -50 to +100 mV, which is the input common-mode range: VIN - VREF from -48 to +95 mV at the pin. The source is stepped at -200, -100, -50, +50, +100, +200 mV, so each edge of the range is a step, and the true edge lies between it and the next step out. The centre frequency moves faster for VIN below VREF. The host must hold VIN's DC level within this range of VREF.
 
@@ -289,15 +294,15 @@ VOUT is the source of sfbuf's PMOS follower MF, fed from VDD by 100 uA of I_B. A
 
 | Corner | Code | Output resistance at 5 MHz (Ohm) | Same, into 10 kOhm to VREF (Ohm) | VOUT - VREF, unloaded (mV) | DC shift of VOUT into 10 kOhm (mV) | Gain loss into 10 kOhm at 5 MHz (dB) | Least load to VREF for 1 dB of loss (kOhm) |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 1016 | 2029 | 775 | -93.8 | 1.68 | 13.6 |
-| ss_cold | 10 | 995 | 2332 | 861 | -108 | 1.93 | 14.2 |
-| ss_hot | 13 | 1153 | 2346 | 786 | -107 | 1.91 | 14.9 |
-| ff_cold | 5 | 948 | 1764 | 733 | -81.1 | 1.47 | 12.7 |
-| ff_hot | 7 | 1099 | 1859 | 659 | -80.5 | 1.53 | 13.4 |
+| tt | 8 | 1016 | 2028 | 775 | -93.8 | 1.68 | 13.6 |
+| ss_cold | 9 | 1001 | 2344 | 861 | -108 | 1.93 | 14.2 |
+| ss_hot | 13 | 1151 | 2342 | 786 | -107 | 1.91 | 14.8 |
+| ff_cold | 5 | 941 | 1753 | 733 | -81.1 | 1.47 | 12.7 |
+| ff_hot | 7 | 1093 | 1850 | 659 | -80.5 | 1.53 | 13.4 |
 
-Source: bench zout at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 7fd9158 (whole filter).
+Source: bench zout at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 3a8d8cd (whole filter).
 
-A load to VREF of 14.9 kOhm or more in parallel with the 2 pF keeps the gain loss at 5 MHz within 1 dB at every corner, the worst being ss_hot. A host that needs a heavier load must buffer VOUT.
+A load to VREF of 14.8 kOhm or more in parallel with the 2 pF keeps the gain loss at 5 MHz within 1 dB at every corner, the worst being ss_hot. A host that needs a heavier load must buffer VOUT.
 
 ## Start-up with VREF leading VDD
 
@@ -307,15 +312,15 @@ VREF (VDD/2 through 100 Ohm, 10 nF at the pin), IREF and the code bits are up fr
 
 | Corner | VREF current before VDD (mA) | VREF before VDD (V) | Into VDD, peak (mA) | VREF current, peak (mA) | VDD current, peak (mA) | VREF current at 60 us (uA) | VDD current at 60 us (mA) | BP, LP from VREF at 60 us (mV) | Starts |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.70 | 1.48 | 1.69 | 1.70 | 0.445 | 2.76 | 0.389 | 12.2 | yes |
-| ss_cold | 1.27 | 1.37 | 1.26 | 1.27 | 0.400 | 3.13 | 0.381 | 14.3 | yes |
-| ss_hot | 1.50 | 1.35 | 1.49 | 1.50 | 0.395 | 3.37 | 0.382 | 14.4 | yes |
-| ff_cold | 2.06 | 1.59 | 2.05 | 2.06 | 0.533 | 2.08 | 0.398 | 9.71 | yes |
-| ff_hot | 2.35 | 1.57 | 2.32 | 2.35 | 0.511 | 2.45 | 0.397 | 9.12 | yes |
+| tt | 1.70 | 1.48 | 1.69 | 1.70 | 0.446 | 2.78 | 0.390 | 12.3 | yes |
+| ss_cold | 1.27 | 1.37 | 1.26 | 1.27 | 0.402 | 3.15 | 0.382 | 14.4 | yes |
+| ss_hot | 1.50 | 1.35 | 1.49 | 1.50 | 0.396 | 3.39 | 0.383 | 14.4 | yes |
+| ff_cold | 2.05 | 1.59 | 2.04 | 2.05 | 0.534 | 2.10 | 0.400 | 9.77 | yes |
+| ff_hot | 2.34 | 1.57 | 2.31 | 2.34 | 0.512 | 2.47 | 0.398 | 9.18 | yes |
 
-Source: bench start_vref at tt, commit b13ead1 (whole filter). Table from benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit b13ead1.
+Source: bench start_vref at tt, commit 3a8d8cd (whole filter). Table from benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 3a8d8cd.
 
-While VDD is still at 0 V, the isolated p-wells on VREF and VIN conduct into VDD. VREF draws 1.27 to 2.35 mA, almost all of it returning through the VDD pin, and sags to the level in the table across its 100 Ohm source. This breaks the absolute maximum rating, and the current is limited only by the host's VREF source. The filter starts at every corner once VDD is up, and the node levels at 60 us match those of the common ramp. The host should bring VREF up with or after VDD.
+While VDD is still at 0 V, the isolated p-wells on VREF and VIN conduct into VDD. VREF draws 1.27 to 2.34 mA, almost all of it returning through the VDD pin, and sags to the level in the table across its 100 Ohm source. This breaks the absolute maximum rating, and the current is limited only by the host's VREF source. The filter starts at every corner once VDD is up, and the node levels at 60 us match those of the common ramp. The host should bring VREF up with or after VDD.
 
 ## Layout of the integrating core
 

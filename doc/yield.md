@@ -31,8 +31,27 @@ samples, a row with no miss has a rate under 1% at 95% confidence.
 
 ## Miss rates
 
-`make yield JOBS=3` at commit 640b4a5, whose circuit is the one described in the README
-(I_SS = (code + 0.75) x 1 uA):
+`make yield JOBS=4` at commit 3a8d8cd, the released circuit (the legs centred as weighting C
+of the failure record "Centring the code map", with the wake-up devices in bmirror), whose
+record is `doc/data/yield.csv`:
+
+| Row | Corner | Misses | Rate | Nominal (MHz) | Mean (MHz) | Sigma | Least | Greatest | Room |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_f2_mc | tt | 13 of 300 | 4.3% | 2.506 | 2.506 | 2.32% | 2.363 | 2.673 | 2.04 sigma |
+| typ_f8_mc | tt | 0 of 300 | 0% | 5.016 | 5.018 | 1.47% | 4.826 | 5.225 | 3.15 sigma |
+| typ_f18_mc | tt | 2 of 300 | 0.67% | 7.644 | 7.645 | 1.08% | 7.429 | 7.878 | 2.77 sigma |
+| tuning_low_mc | ff_cold | 0 of 300 | 0% | 2.161 | 2.161 | 3.03% | 1.981 | 2.353 | 5.16 sigma |
+| tuning_high_mc | ss_hot | 0 of 300 | 0% | 7.780 | 7.781 | 0.73% | 7.631 | 7.944 | 4.95 sigma |
+
+The devices added to bmirror redraw every sample, so these 300 parts are not those of the
+runs below. On the same parts, weighting C took code 2 from 15 misses to 9; on these, 13.
+The difference between the two draws is within the count's own spread (about 3 parts), and
+a normal spread with these means and sigmas predicts 3.3% at code 2 and 0.3% at code 18.
+
+## Before centring
+
+`make yield JOBS=3` at commit 640b4a5, with the legs as first built (I_SS = (code + 0.75) x
+1 uA):
 
 | Row | Corner | Misses | Rate | Nominal (MHz) | Mean (MHz) | Sigma | Least | Greatest | Room |
 |---|---|---|---|---|---|---|---|---|---|
@@ -56,7 +75,7 @@ but not this spread, so code 2 keeps a floor of about 2.8% misses even when cent
 
 ## Three-sigma picture
 
-Mean and three sigma over the 300 samples of each row, against its limits:
+Mean and three sigma over the 300 samples of each row at commit 640b4a5, against its limits:
 
 | Row | Limit (MHz) | Mean - 3 sigma | Mean + 3 sigma | Within |
 |---|---|---|---|---|
@@ -77,10 +96,8 @@ degree.
 
 ## Centring
 
-Code 2 sits 0.8% under its centre and code 18 2.6% over it. We tried three weightings of
+Code 2 sat 0.8% under its centre and code 18 2.6% over it. We tried three weightings of
 bmirror's legs to centre them (the failure record "Centring the code map"). Code 18 can come
-down about 1% without taking current from code 31, and code 2 can be centred. Centred,
-code 2 would still miss about 3% of parts (9 of the same 300 samples), because its 2.3% sigma
-comes from the conveyors, which the legs do not touch. The centred map was not kept,
-because sample 16 of CI's own seed is a part 2.4 sigma fast at code 2 and then reads
-2.642 MHz, so typ_f2_mc would fail in CI. The legs are as they were.
+down about 1% without taking current from code 31, and code 2 can be centred. Centred, code 2
+still misses about 3% of parts, because its 2.3% sigma comes from the conveyors, which the
+legs do not touch. The centred weighting is the released one.

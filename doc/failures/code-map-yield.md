@@ -7,8 +7,8 @@ With I_SS = (code + 0.75) x 1 uA, the typical map sits at 2.480, 5.002 and 7.692
 5 (`make yield` at commit 640b4a5, the record "Code-map yield"), code 2 missed its 5% window
 in 15 parts (5.0%) and code 18 in one (0.33%). We set out to centre the map with the weights
 of bmirror's legs alone. A weighting was found that centres code 2 and brings code 18 down
-1%, and it meets every row at the five corners. It was not kept, because it fails
-typ_f2_mc on CI's own seed.
+1%, and it meets every row at the five corners. It was first set aside because it failed
+typ_f2_mc on CI's own seed, and then kept once the wake-up devices redrew CI's samples.
 
 ## Cause
 
@@ -85,13 +85,14 @@ of seed 0), read typ_f2_mc at 2.642 MHz in sample 16, a miss. Every other row he
 
 ## What stands
 
-bmirror is as built, and the yield of the map is that of the record "Code-map yield": 5.0%
-of parts out at code 2 and 0.33% at code 18 over 300 samples, none at codes 8, 1 (ff_cold)
-and 31 (ss_hot).
+C is kept. The wake-up boost, timer and clamps added to bmirror redraw the mismatch samples
+of every run, and the `.ci/run` of commit 56a1005, with the legs as built, missed typ_f2_mc
+at sample 17 (2.360 MHz, low). A fixed seed passes or fails these rows by chance: with 3 to
+5% of parts out at code 2, twenty samples all hold in only 36 to 54% of draws. The choice
+between the weightings therefore rests on the yield over seeds 2, 3 and 5 alone, where C
+took code 2's misses from 5.0% to 3.0% on the same parts. With the wake-up devices the
+samples are drawn anew, and `make yield` at commit 3a8d8cd counts 4.3% at code 2 and 0.67%
+at code 18 (`doc/yield.md`).
 
-- Centring code 2 would take its misses from 5% to about 3%, but fails CI's fixed sample 16.
-  Either needs a change outside bmirror.
 - Code 2 reaches three sigma only if its sigma falls from 2.3% to 1.7%, in the conveyors.
-- C's move of 0.25 unit from bit 4 to bit 0, with the offset legs kept where code 2 reads
-  2.480 MHz (MLT near 3.7 um), would bring code 18 down by about 0.7%, keep code 2 where CI
-  passes and leave f31 at ss_hot near 7.77 MHz. It is a fourth weighting and was not run.
+- typ_f2_mc and typ_f18_mc stay in `signoff/pending` under code-map-yield until then.

@@ -38,6 +38,13 @@ With the clamp on SUM the operating point in power-down stopped converging at ss
 source stepping both failed), with or without the `.ic` on BP and LP, and it converged again
 without MCS. Every bias node of the conveyors then carries no current at all. The wake-up copy
 therefore takes its operating point at the code, steps to code 0 at 5 ns and wakes at 3 us,
-with BP and LP held at VREF. A start with BP and LP at a rail is not simulated. Run on the schematic
-at the five corners (`signoff sim signoff/abalune.toml off`), the code nearest 2.5 MHz woke in
-1.04 to 1.64 us, the code nearest 5 MHz in 0.82 to 1.12 us and code 31 in 0.61 to 0.83 us.
+with BP and LP held at VREF. A start with BP and LP at a rail is not simulated. In the
+`.ci/run` of commit 3dbdff3 the code nearest 2.5 MHz woke in 1.08 to 1.64 us over the five
+corners, the code nearest 5 MHz in 0.82 to 1.12 us and code 31 in 0.61 to 0.83 us, and the
+current 5 to 6 us after the step read 0.39 to 0.60 uA.
+
+## A fault that could not be read
+The same run planted the boost fault (MBS's gate on VSS). At ff_cold the code nearest 2.5 MHz
+had not settled by the end of its 7 us record, so the row gave no figure there and signoff
+could not count the fault as caught. That copy now runs for 9 us; with the fault it reads
+4.48 us at ff_cold and 2.88 us at tt.
