@@ -47,7 +47,7 @@ from the 1:2 ratio of ZB to ZA, and the centre gain is 2. Rx falls as I_SS rises
 
 ## Results
 
-From the whole `.ci/run` in a fresh clone of commit 3dbdff3 beside the shared lock, with an
+From the whole `.ci/run` in a fresh clone of commit d8d2f0b beside the shared lock, with an
 empty HOME and a bare Python first on PATH. `signoff/abalune.toml` ended SIGNOFF PASS and
 `signoff/integ.toml` SIGNOFF OPEN, with only its lvs item (pending under 'tool:') open. integ,
 the drawn core, is simulated from its extracted netlist in every bench, so the integ rows stand
@@ -255,13 +255,13 @@ recipe, so signoff's post scripts and command benches run in it as well. KLayout
 KLayout's own Python. `make clean` keeps `.venv`. Every design run depends on the leaf netlists
 and on the drawn core's extraction, so a fresh clone builds both before it simulates.
 
-Both commands were run in fresh clones of commit c4855d9 with an empty HOME and a Python that
+Both commands were run in fresh clones of commit d8d2f0b with an empty HOME and a Python that
 holds no package of the list first on PATH (the second beside the shared lock):
 
 ```
 v=$(mktemp -d)/bare; python3 -m venv $v
-PATH=$v/bin:$PATH HOME=$(mktemp -d) make typ            # 34 s: fc_mhz 5.012, power_mw 1.284
-PATH=$v/bin:$PATH HOME=$(mktemp -d) CI=true bash .ci/run  # 580 s on 8 cores, green
+PATH=$v/bin:$PATH HOME=$(mktemp -d) make typ            # 45 s: fc_mhz 5.027, power_mw 1.288
+PATH=$v/bin:$PATH HOME=$(mktemp -d) CI=true bash .ci/run  # 1136 s on 8 cores, green
 ```
 
 `make device-range`, which `make test` runs before pytest, reads every leaf netlist and the
@@ -297,9 +297,10 @@ venv` fails there. It checks that the machine's tools are there (OpenVAF among t
 test`, which builds `.venv` and everything else from source (netlists, the layout, its extraction
 and netgen match), and prints `signoff/pending`. It runs with an empty HOME.
 The run named under Results, in a fresh clone beside the shared lock (which signoff then
-compares), took 580 s of wall time on an 8-core machine and 46.5 min of CPU time (44.8 min
-user, 1.7 min system), inside the plan's budget of 60 min of CPU. Most of it goes to the
-znode bench (100 runs with the drawn core), the code-map rows (100 tune runs), the `off`
-bench (about 75 s a corner, three copies of the filter) and the faults, which rerun their
-rows at every corner; the spec step took 322 s of wall time and the faults 206 s. On 2 cores
-expect about 25 min.
+compares), took 1136 s of wall time on an 8-core machine and 86.1 min of CPU time (84.1 min
+user, 2.0 min system). That is over the plan's budget of 60 min of CPU (`ci-budget` in
+`signoff/pending`). The spec step took 533 s of wall time and the faults 551 s. The `off`
+bench grew to about 190 CPU-s a corner (three wake-up transients of 7 to 9 us, each with a
+step of at most 1 ns) and runs three times, for its rows and for the faults bias_switch_on
+and wake_boost_off. The znode bench (100 runs with the drawn core) and the code-map rows
+(100 tune runs) follow. CPU seconds a bench are not measured yet (`bench-cpu`).

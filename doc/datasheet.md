@@ -111,7 +111,7 @@ Min and max are taken over the five corners and typ is the tt corner. Rows that 
 | Input common-mode range: the largest shift of the centre frequency from its value with VIN's source at VREF, with the 1 kOhm source's DC level at VREF - 50 mV and VREF + 50 mV, at the code nearest 5 MHz | 0.832 | 1.52 | 1.97 | at most 5 | % | whole filter |
 | Input common-mode range: Q with the 1 kOhm source's DC level at VREF - 50 mV and VREF + 50 mV, the one farther from 2, at the code nearest 5 MHz | 1.90 | 1.98 | 2.13 | at least 1.6, at most 2.4 | ratio | whole filter |
 
-Source: spec/values.csv of the spec step of a .ci/run in a fresh clone (32 of 32 rows met), commit 3dbdff3.
+Source: spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit d8d2f0b.
 
 
 Rows judged over mismatch, from the same run:
@@ -159,7 +159,7 @@ Code 0 powers the filter down. The code-zero detect asserts PD once the code has
 | Delay from code 00000 to PD at 1.5 V | 77.9 | 132 | ns |
 | Largest output excursion of a code step skewed 5 ns through 00000, over a clean step's | -0.320 | -0.116 | dB |
 
-Wake-up is measured under a tone from a 1 kOhm source at 2.5 MHz, 5 MHz and 7.5 MHz for the three codes, with the windowed peak-to-peak output, after 3 us of power-down that starts from the code. BP and LP are then held at VREF. A start with BP and LP at a rail was not simulated, because with the clamps the operating point in power-down does not converge at every corner. Source of every row but the delay: spec/values.csv of the spec step of a .ci/run in a fresh clone (32 of 32 rows met), commit 3dbdff3. Source of the delay: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 3a8d8cd (whole filter).
+Wake-up is measured under a tone from a 1 kOhm source at 2.5 MHz, 5 MHz and 7.5 MHz for the three codes, with the windowed peak-to-peak output, after 3 us of power-down that starts from the code. BP and LP are then held at VREF. A start with BP and LP at a rail was not simulated, because with the clamps the operating point in power-down does not converge at every corner. Source of every row but the delay: spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit d8d2f0b. Source of the delay: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 3a8d8cd (whole filter).
 
 ## Curves
 
@@ -203,7 +203,7 @@ The kit's rppd model makes thermal noise in ngspice's `.noise`. A lone rppd stri
 
 VDD carries the AC and VIN is AC-grounded through its 1 kOhm source, at the code nearest 5 MHz, tt. VREF, IREF and the code bits keep their DC values. The rejection is -20 log |VOUT/VDD|. The dashed line refers it to the input: the signal gain from the source over the gain from VDD. The dotted line takes VREF from VDD/2 through the bench's 100 Ohm and 10 nF, as a plain divider on the host would. Source: bench psrr at tt, commit 3a8d8cd (whole filter).
 
-At 5 MHz and the code nearest 5 MHz the rejection is 35.8 to 37.2 dB over the five corners (spec/values.csv of the spec step of a .ci/run in a fresh clone (32 of 32 rows met), commit 3dbdff3; the row psrr_f0 asks for 30 dB). VOUT follows the VREF pin with a gain of -0.696 to 0.658 dB at 5 MHz, because the filter's nodes are all referred to VREF, so a VREF made from VDD/2 by a divider brings the rejection down to 31.5 to 32.2 dB. For the filter's own figure to lose no more than 1 dB, the host's VREF must carry VDD's ripple at 5 MHz at least 56 dB down, 18 dB below the best corner's rejection; the bench's divider with 100 Ohm and 10 nF takes it only 36 dB down (6 dB for the halving and 30 dB for the RC at 5 MHz).
+At 5 MHz and the code nearest 5 MHz the rejection is 35.8 to 37.2 dB over the five corners (spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit d8d2f0b; the row psrr_f0 asks for 30 dB). VOUT follows the VREF pin with a gain of -0.696 to 0.658 dB at 5 MHz, because the filter's nodes are all referred to VREF, so a VREF made from VDD/2 by a divider brings the rejection down to 31.5 to 32.2 dB. For the filter's own figure to lose no more than 1 dB, the host's VREF must carry VDD's ripple at 5 MHz at least 56 dB down, 18 dB below the best corner's rejection; the bench's divider with 100 Ohm and 10 nF takes it only 36 dB down (6 dB for the halving and 30 dB for the RC at 5 MHz).
 
 Where the supply gets in: each path's share of VDD-to-VOUT at 5 MHz, from a run that drives each block's VDD terminal apart (the projection of each path's phasor on the total's, so the shares add up to 100%). Top is a conveyor's bias PMOS M9/M10 with P9's bypass MC9, mirror its Z-side PMOS mirror, cancel the 40 fF from VDD to D4 that cancels both with the opposite sign. The bias mirror's path cancels part of the conveyors' paths at every corner.
 
@@ -232,7 +232,7 @@ Where the supply gets in: each path's share of VDD-to-VOUT at 5 MHz, from a run 
 
 Source: bench split of runs/supply_split.toml at tt,ss_cold,ss_hot,ff_cold,ff_hot, commit 3a8d8cd (whole filter).
 
-The rings of the conveyors' isolated p-wells sit on VQ, VDD through 200 kOhm and 5 pF (about 1 us), which takes VDD's ripple at 5 MHz 30 dB down before it reaches the wells. VQ lags a fast VDD rise, so VDD must rise from 0 V in 10 us or more: on a 10 us rise no p-well rises more than 2.24 to 3.85 mV above its ring over the five corners (spec/values.csv of the spec step of a .ci/run in a fresh clone (32 of 32 rows met), commit 3dbdff3, row ramp_forward, at most 300 mV), while a 4 us rise forward-biases a ring junction by 0.75 V at tt as the integrators start (a run of `benches/ramp.sp` at rise=4u, recorded in the failure note on supply rejection).
+The rings of the conveyors' isolated p-wells sit on VQ, VDD through 200 kOhm and 5 pF (about 1 us), which takes VDD's ripple at 5 MHz 30 dB down before it reaches the wells. VQ lags a fast VDD rise, so VDD must rise from 0 V in 10 us or more: on a 10 us rise no p-well rises more than 2.24 to 3.85 mV above its ring over the five corners (spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit d8d2f0b, row ramp_forward, at most 300 mV), while a 4 us rise forward-biases a ring junction by 0.75 V at tt as the integrators start (a run of `benches/ramp.sp` at rise=4u, recorded in the failure note on supply rejection).
 
 ### Third harmonic against output level
 
