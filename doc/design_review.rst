@@ -440,7 +440,7 @@ are from the runs named in each row.
        kept: it centres code 2 and takes code 18 down 0.6% with code 31 held. The spread at
        code 2 is the conveyors' own and stays.
      - ``doc/yield.md`` gives each row's miss rate; ``doc/failures/code-map-yield.md``. Code 2
-       still misses 4.3% of parts and code 18 0.67% (``code-map-yield`` in ``signoff/pending``). Partly met.
+       still misses 4.3% of parts and code 18 0.67%. Partly met.
    * - G2
      - VIN's DC level is an unstated condition.
      - risk
@@ -475,7 +475,7 @@ are from the runs named in each row.
      - MCS holds SUM at VDD, and MZ1 to MZ5 and MZD hold the copies' diodes and the sink
        diode at VSS, in power-down.
      - ``off_current`` now 5 to 6 us after the step, at five corners. Met. The current
-       against time for the data sheet is not built (``off-curve`` in ``signoff/pending``).
+       against time for the data sheet is not built.
    * - H1
      - The benches' checks assume the band-pass output at Q = 2.
      - blocks the modes

@@ -99,7 +99,7 @@ at typical with code 31 at 7.780 MHz at the slow hot corner. Over 300 samples of
 5 (`make yield` at commit 3a8d8cd) it misses code 2's 5% window in 4.3% of parts and code
 18's in 0.67%, and no part misses codes 8, 1 (fast cold) or 31 (slow hot) (`doc/yield.md`, `doc/failures/code-map-yield.md`).
 The spread at code 2 (2.3% sigma) is the conveyors' own, so CI's twenty samples all hold
-only by chance, in about two draws of five; `code-map-yield` stands in `signoff/pending` for it.
+only by chance, in about two draws of five, and no row judges the yield itself.
 Stretch rows from the same run: integ_band_lo 0.84 MHz at ff_cold (met), integ_band_hi
 17.4 MHz at ff_hot against 40 MHz (missed; a stretch row, printed by signoff and gating
 nothing), q_tight 2.11 at ff_hot (met). `signoff/integ.toml` passes drc, pex and its rows (G0
@@ -298,9 +298,8 @@ test`, which builds `.venv` and everything else from source (netlists, the layou
 and netgen match), and prints `signoff/pending`. It runs with an empty HOME.
 The run named under Results, in a fresh clone beside the shared lock (which signoff then
 compares), took 1136 s of wall time on an 8-core machine and 86.1 min of CPU time (84.1 min
-user, 2.0 min system). That is over the plan's budget of 60 min of CPU (`ci-budget` in
-`signoff/pending`). The spec step took 533 s of wall time and the faults 551 s. The `off`
+user, 2.0 min system). That is over the plan's budget of 60 min of CPU, which is not met. The spec step took 533 s of wall time and the faults 551 s. The `off`
 bench grew to about 190 CPU-s a corner (three wake-up transients of 7 to 9 us, each with a
 step of at most 1 ns) and runs three times, for its rows and for the faults bias_switch_on
 and wake_boost_off. The znode bench (100 runs with the drawn core) and the code-map rows
-(100 tune runs) follow. CPU seconds a bench are not measured yet (`bench-cpu`).
+(100 tune runs) follow. CPU seconds a bench are not measured yet.

@@ -95,4 +95,4 @@ samples are drawn anew, and `make yield` at commit 3a8d8cd counts 4.3% at code 2
 at code 18 (`doc/yield.md`).
 
 - Code 2 reaches three sigma only if its sigma falls from 2.3% to 1.7%, in the conveyors.
-- typ_f2_mc and typ_f18_mc stay in `signoff/pending` under code-map-yield until then.
+- Until then code 2 misses about 4% of parts, and CI's 20-sample rows pass only by chance.
