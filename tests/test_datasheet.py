@@ -197,13 +197,17 @@ def test_characteristics_fail_on_a_missing_corner(records):
 # COMMAND LINE
 
 def test_main_writes_the_data_sheet(records, tmp_path):
-    out = tmp_path / "doc"
-    assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 0
-    text = (out / "datasheet.md").read_text()
+    text = drawn_text(records, tmp_path)
     assert "commit 1234abc" in text
-    assert sorted(path.name for path in (out / "datasheet").iterdir()) == [
+    assert sorted(path.name for path in (tmp_path / "doc" / "datasheet").iterdir()) == [
         "burst.png", "hd3_level.png", "integ_bode.png", "noise.png", "power_code.png", "psrr.png",
         "startup_vref.png", "tuning.png", "vin_offset.png"]
+
+
+def drawn_text(records, tmp_path):
+    out = tmp_path / "doc"
+    assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 0
+    return (out / "datasheet.md").read_text()
 
 
 def test_main_fails_without_a_record(records, tmp_path, capsys):
@@ -215,9 +219,7 @@ def test_main_fails_without_a_record(records, tmp_path, capsys):
 
 
 def test_power_down_section_takes_the_spread_of_each_row(records, tmp_path):
-    out = tmp_path / "doc"
-    assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 0
-    text = (out / "datasheet.md").read_text()
+    text = drawn_text(records, tmp_path)
     assert "| VDD current 5 to 6 us after the step to code 0 | 0.0690 | 0.138 | uA |" in text
     assert "| Wake-up to within 1 dB of the steady output, code nearest 2.5 MHz | 1.04 | 1.64 | us |" in text
     assert "| Delay from code 00000 to PD at 1.5 V | 76.2 | 129 | ns |" in text
@@ -225,9 +227,7 @@ def test_power_down_section_takes_the_spread_of_each_row(records, tmp_path):
 
 
 def test_input_range_and_output_drive_in_the_text(records, tmp_path):
-    out = tmp_path / "doc"
-    assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 0
-    text = (out / "datasheet.md").read_text()
+    text = drawn_text(records, tmp_path)
     assert "| VIN's DC level, VIN - VREF | -48 to +95 mV about VREF (see Input common-mode range) |" in text
     assert "for source levels from -50 to +100 mV" in text
     assert "| -100 | +4.0%, 2.04 | +3.2%, 1.93 | +1.8%, 1.94 | +6.1%, 2.20 | +4.0%, 2.17 |" in text
@@ -239,9 +239,7 @@ def test_input_range_and_output_drive_in_the_text(records, tmp_path):
 def test_no_input_range_when_the_first_step_misses(records, tmp_path):
     rewrite(records / "vin_offset.csv",
             lambda text: text.replace("tt,8,50,48,-46,4.98,-0.5,", "tt,8,50,48,-46,4.98,-5.5,"))
-    out = tmp_path / "doc"
-    assert datasheet.main(["datasheet.py", "--data", str(records), "--out", str(out)]) == 0
-    text = (out / "datasheet.md").read_text()
+    text = drawn_text(records, tmp_path)
     assert "| VIN's DC level, VIN - VREF | none: fc or Q leaves its window" in text
     assert "no input common-mode range to state" in text
 
