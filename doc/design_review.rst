@@ -504,3 +504,21 @@ are from the runs named in each row.
        (``doc/nearest.md``), and the off bench ends 6 us after the step in place of 100 us.
      - The README's CPU time of the last whole run. CPU seconds a bench are not given yet.
        Partly met.
+
+Finding on the documented wake-up
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - W1
+     - A 20 mV peak tone from 1 kOhm misses the 2 us wake-up at ff_cold, code 1.
+     - claim overstated
+     - The documents name the rows' 50 mV tone and IREF's benched 10 MOhm.
+     - Not simulated here. Stated.

@@ -691,10 +691,12 @@ def document(records, figures, rows, corners):
          skew_low, skew_high, "dB"],
     ]))
     add("")
-    add("Wake-up is measured under a tone from a 1 kOhm source at 2.5 MHz, 5 MHz and 7.5 MHz for the three "
-        "codes, with the windowed peak-to-peak output, after 3 us of power-down that starts from the code. "
-        "BP and LP are then held at VREF. A start with BP and LP at a rail was not simulated, because with "
-        "the clamps the operating point in power-down does not converge at every corner. Source of every "
+    add("Wake-up is measured under a tone of 50 mV peak from a 1 kOhm source at 2.5 MHz, 5 MHz and 7.5 MHz "
+        "for the three codes, with the windowed peak-to-peak output, after 3 us of power-down that starts "
+        "from the code. BP and LP are then held at VREF. The off bench runs this one tone level only, and a "
+        "weaker tone, 20 mV peak from 1 kOhm, fails the 2 us wake-up at ff_cold at code 1, the code nearest "
+        "2.5 MHz there. A start with BP and LP at a rail was not simulated, because with the clamps the "
+        "operating point in power-down does not converge at every corner. Source of every "
         f"row but the delay: {values.run}. Source of the delay: {fig.record.run} ({WHOLE}).")
     add("")
 
@@ -1056,7 +1058,7 @@ CONDITIONS = [
     ["VREF", "VDD/2, with VDD's ripple at f0 18 dB below the supply rejection (see Supply rejection)"],
     ["VDD rise from 0 V", "10 us or slower"],
     ["VREF source as benched", "100 Ohm, with 10 nF at the pin"],
-    ["IREF", "10 uA"],
+    ["IREF", "10 uA, benched with 10 MOhm from VDD in parallel"],
     ["Load on VOUT", "up to 2 pF"],
     ["Code", "1 to 31, code 8 for 5 MHz at tt"],
 ]

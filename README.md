@@ -11,8 +11,8 @@ single supply. A negative-resistance conveyor with a 1/8 Z output and a code-swi
 R0 bank cancels most of the Z-node conductance at every code. A PMOS in triode under the
 MIM, biased from I_SS, puts a zero on the output-mirror pole that follows Rx over the code,
 so the integrator's phase error stays flat from code 1 to 31. Code 0 powers the filter down
-to under 1 uA, and it wakes within 2 us. `doc/changes.rst` lists every change from the
-original.
+to under 1 uA, and it wakes within 2 us under a tone of 50 mV peak from 1 kOhm (see
+Power-down). `doc/changes.rst` lists every change from the original.
 
 ## Block diagram
 
@@ -172,11 +172,14 @@ about 0.6 us, so the integrators start from VREF once their bias is close to the
 | Delay from code 00000 to PD | 76 ns | 129 ns | |
 
 The first four rows are the `off` bench in the run named under Results, the delay is from
-`make datasheet-runs` at commit 158c477. Each wake-up starts at the code, powers down for
-3 us and wakes with BP and LP held at VREF. A start with BP and LP at a rail is not
-simulated, because with the clamps the operating point in power-down does not converge at
-ss_cold; it stands in `signoff/pending`. The detect's load draws 1.5 to 3.3 uA while the code
-is not 0 (an operating point of czdet alone at ss_hot, tt and ff_cold, commit afcf7e8).
+`make datasheet-runs` at commit 158c477. Each wake-up runs under a tone of 50 mV peak from a
+1 kOhm source, starts at the code, powers down for 3 us and wakes with BP and LP held at VREF.
+The off bench runs this one tone level only, and a weaker tone, 20 mV peak from 1 kOhm, fails
+the 2 us wake-up at ff_cold at code 1, the code nearest 2.5 MHz there. A start with BP and
+LP at a rail is not simulated, because with the clamps the operating point in power-down
+does not converge at ss_cold; it stands in `signoff/pending`. The detect's load draws 1.5 to
+3.3 uA while the code is not 0 (an operating point of czdet alone at ss_hot, tt and ff_cold,
+commit afcf7e8).
 
 ## Drawn core
 

@@ -58,7 +58,7 @@ The 3.6 V maximum is the top of the supply range that this filter is specified f
 | VIN's DC level, VIN - VREF | -48 to +95 mV about VREF (see Input common-mode range) |
 | VDD rise from 0 V | 10 us or slower |
 | VREF source as benched | 100 Ohm, with 10 nF at the pin |
-| IREF | 10 uA |
+| IREF | 10 uA, benched with 10 MOhm from VDD in parallel |
 | Load on VOUT | up to 2 pF, in parallel with 14.8 kOhm or more to VREF for at most 1 dB of loss at 5 MHz (see Output drive) |
 | Code | 1 to 31, code 8 for 5 MHz at tt |
 
@@ -159,7 +159,7 @@ Code 0 powers the filter down. The code-zero detect asserts PD once the code has
 | Delay from code 00000 to PD at 1.5 V | 77.9 | 132 | ns |
 | Largest output excursion of a code step skewed 5 ns through 00000, over a clean step's | -0.320 | -0.116 | dB |
 
-Wake-up is measured under a tone from a 1 kOhm source at 2.5 MHz, 5 MHz and 7.5 MHz for the three codes, with the windowed peak-to-peak output, after 3 us of power-down that starts from the code. BP and LP are then held at VREF. A start with BP and LP at a rail was not simulated, because with the clamps the operating point in power-down does not converge at every corner. Source of every row but the delay: spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit d8d2f0b. Source of the delay: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 3a8d8cd (whole filter).
+Wake-up is measured under a tone of 50 mV peak from a 1 kOhm source at 2.5 MHz, 5 MHz and 7.5 MHz for the three codes, with the windowed peak-to-peak output, after 3 us of power-down that starts from the code. BP and LP are then held at VREF. The off bench runs this one tone level only, and a weaker tone, 20 mV peak from 1 kOhm, fails the 2 us wake-up at ff_cold at code 1, the code nearest 2.5 MHz there. A start with BP and LP at a rail was not simulated, because with the clamps the operating point in power-down does not converge at every corner. Source of every row but the delay: spec/values.csv of the .ci/run in a fresh clone (SIGNOFF PASS for abalune), commit d8d2f0b. Source of the delay: benches noise,psrr,start_vref,power_code,off at tt,ss_cold,ss_hot,ff_cold,ff_hot and bench hd3_level at tt,ff_cold, commit 3a8d8cd (whole filter).
 
 ## Curves
 
