@@ -518,7 +518,8 @@ Finding on the documented wake-up
      - Fix
      - Covered by, status
    * - W1
-     - A 20 mV peak tone from 1 kOhm misses the 2 us wake-up at ff_cold, code 1.
+     - A 20 mV peak tone from 1 kOhm misses 2 us at ff_cold, code 1: waking's output
+       disturbance does not scale with the signal.
      - claim overstated
-     - The documents name the rows' 50 mV tone and IREF's benched 10 MOhm.
+     - Documents name the 50 mV tone and benched IREF.
      - Not simulated here. Stated.
